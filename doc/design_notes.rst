@@ -1,0 +1,172 @@
+Design notes
+============
+
+Failures met while the first cut was built, each with its cause and its fix.
+Figures are schematic figures from ``signoff sim`` at the corner named.
+
+Bias
+----
+
+Supply current too close to its budget
+   The first cut drew 57.8 uA at tt against the 60 uA budget. R1 was
+   lengthened from 60 um to 62.5 um, which gives 55.2 uA (``bias_start``, tt).
+
+VCMI followed the core current over temperature
+   With R2 in rppd, VCMI rose with the PTAT core current from 0.22 V at ss_cold
+   to 0.36 V at ss. R2 is now rhigh, whose resistance falls with temperature,
+   and VCMI stays between 0.26 and 0.335 V over the four corners.
+
+Start-up branch over its limit at ff
+   A pull-up stack of two devices drew 0.15 uA at ff, -40 C, 1.32 V, over the
+   0.1 uA budget. A stack of four (40 um in all) draws 0.077 uA.
+
+A planted start-up fault that did not fail at tt
+   With the start-up device merely dead, the core still started at 27 C through
+   the leakage of the wide MN2 at zero gate voltage, 0.75 us after the release,
+   and the ramp cases passed at every corner. Only the forced case at ss_cold
+   failed. The planted fault now ties the injector's drain to NG, which holds
+   the core off and fails at tt and ss_cold. The ramp cases missing a dead
+   start-up is the point of the forced case.
+
+Device probe lost after a reset
+   ngspice's ``reset`` drops ``save`` lines, so the start-up current probe
+   failed in the second and third case of ``bias_start``. The ``save`` is
+   repeated after each reset.
+
+OTA
+---
+
+Plain folded cascode short of gain
+   The first cut gave 49 to 63 dB. The sg13_lv NMOS has an Early voltage of
+   only 1 to 2 V, even at L = 4 um and 0.15 V across it. Both cascodes are now
+   gain-boosted and the current sources run at a lower current density
+   (77.1 dB at mid swing at tt, hand run on the netlist).
+
+No headroom for the PMOS-cascode booster
+   An NMOS pair fed from FP sits above its own output (VDD - 0.61 V). NMOS
+   followers now shift FP and RP down by about 0.33 V.
+
+Bias latched at zero current
+   With VCN at 0 V the IB diode's cascode and the sink cascodes stayed off.
+   M41 (gate IB, source VCN) starts them and is off in operation.
+
+Output common mode up to 40 mV low
+   The tail sat at 0.27 V while the reference device sat at 0.14 V, and the NMOS
+   Early voltage is about 1 V. The top PMOS ratio was trimmed (220 um) and the
+   CMFB share raised to half the top current.
+
+CMFB sense not linear down to 0.30 V at ss_cold
+   A plain NMOS pair cuts off there. The pairs now have split tails with
+   70 kOhm rppd degeneration.
+
+Singular operating point in ota_settle
+   Pulse sources start at their first value, so every switch was open at
+   t = 0 and the operating point quietly fell back to a transient one. The
+   phase sources now start at the phi1 level.
+
+Common-mode loop unreadable at the pins
+   The CMFB senses the outputs inside the cell, and injecting at VCM gave a
+   loop gain magnitude of 1.11 at low frequency. ``ota_stab`` uses Blackman's
+   method with a large capacitor on the CMF node, which must keep its label in
+   the top cell.
+
+Settling at ss
+   A 60u/1u input pair settled in 124 ns at ss. An 80u/0.5u pair (higher gm/Id,
+   less gate capacitance) settles in 91 ns (``ota_settle``, ss).
+
+DC gain at ss missed
+   At ss, 105 C the gain is 69.8 dB at mid swing and 63.7 dB at +-0.25 V per
+   side, against the 75 dB and 66 dB budget, because the current sources need
+   0.17 V there against the 0.14 V they are given. Not fixed in the first cut.
+
+Comparator
+----------
+
+Preamp output common mode at 0.98 V
+   The fixed top current was about 20 % high because the mirrors ran at
+   different drain voltages, which used up the CMFB range. Mirror units are now
+   2 um long, the fixed share is 8 units, and 12 uA per side is under CMFB
+   control.
+
+CM phase margin of 41 degrees while amplifying
+   The preamp outputs carry only about 40 fF, so undegenerated CMFB pairs put
+   the CM crossover near 100 MHz. 80 kOhm rppd degeneration brings it to about
+   55 MHz and 58 degrees or more.
+
+Auto-zero margin of 54 degrees at ss_cold
+   A 10 um mid-rail gate is about 18 kOhm there, so the SCM switch isolated CO3.
+   SCM is 20 um, giving 106 degrees.
+
+Offset spread of 0.14 mV at tt
+   Charge-injection mismatch of 20 um auto-zero gates with half-size dummies
+   dominated, because the dummies cancel only the common-mode charge and add
+   mismatch of their own. 10 um gates without dummies give 0.058 mV.
+
+Latch following its stored state
+   A NAND set-reset latch loading the StrongARM nodes directly gave a
+   state-dependent offset of a few mV. Inverter buffers and a NOR set-reset
+   latch removed it.
+
+Decision of the wrong polarity
+   The preamp inverts, so the latch's plus input now takes the preamp's OUTN.
+
+Bench artefacts in pre_stab
+   With floating gates the CM loop's operating point depended on switch
+   leakage. The gates are held at their auto-zero values through 1 GOhm. The
+   supply current read 139 uA instead of 95 uA because of crowbar current in
+   the balanced latch's output inverters, so it is read in the quiet half of
+   the first latch cycle. In ngspice's control language ``let x = a > b`` is
+   taken as an output redirection, so comparisons use ``gt``.
+
+Clocks and drivers
+------------------
+
+Non-overlap gap too short
+   One ``sg13g2_dlygate4sd1_1`` in each feedback of the phase generator left a
+   gap of 0.36 ns at tt. Four ``sg13g2_dlygate4sd3_1`` give 0.98 ns at tt and
+   1.16 ns at ff, -40 C, 1.32 V, where the cells are fastest.
+
+Transmission gates too narrow at ss_cold
+   The first ``sw_tg`` (8 um and 16 um) measured 12.4 kOhm at 0.55 V at
+   ss_cold, 24.8 ns on 2 pF against the 10 ns budget (``switch_ron``). It is now
+   24 um and 48 um, 4.1 kOhm and 8.3 ns.
+
+Whole converter
+---------------
+
+Operating point of the whole converter
+   At the operating point the sequencer's outputs in d_cosim are still low, so
+   every switch is open and the gates behind CO1 and CO2 float. Source stepping
+   ran for minutes and failed. The ``adc`` bench now starts at power-up with
+   ``uic`` and the sequencer in reset, which holds every amplifier in
+   auto-zero from the first nanosecond.
+
+Sequencer
+---------
+
+Latch decision read after the reset of C4
+   The first ideal loop model in ``seq_tb`` read A2 when the latch fired in t2,
+   after C4 had already been reset in the same half-cycle, and every code came
+   out 0. The preamplifier holds A2 on CO3 from the end of t1, so the model now
+   keeps that value. The sequencer itself was right.
+
+Stock Verilog reader refuses the sequencer
+   The flow's default reader stops at ``return`` inside functions. The flow
+   reads the RTL with slang (``SYNTH_HDL_FRONTEND = slang``).
+
+Slow synthesis and 431 cells
+   ``% 6`` and ``/ 6`` on the cycle count were worked out 32 bits wide, and the
+   bit register was addressed by the bit number. A step counter and a shift
+   register took the sequencer from 431 to 327 cells. That is still over the
+   300-cell budget, because of 73 flops, port buffers on every output, the
+   clock trees and hold buffers.
+
+A routing violation at the die edge
+   On a 184 um die at 30 % utilisation the router spent 16 extra passes on one
+   Metal3 spacing fault between VDD and the phi1 pin. A smaller fixed die
+   (155.52 um by 151.20 um) converges in 3 passes.
+
+Unknown-output check that always fired
+   Icarus 13 reported ``$isunknown`` true for the concatenated outputs while
+   every bit printed as 0 or 1. The checks now use the reduction
+   ``^{...} === 1'bx``.

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the
+specification and the plan, and each finding below comes with the case that
+showed it. A second reading of the plan added the three cases at the end of the
+table. Each line says how the design answers it and which bench, row or test
+covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Transfers were to be made inverting by crossing wires. With bottom-plate
+       sampling every transfer to VCM is already non-inverting, so a crossed C3
+       turns +0.3 V into a code below 512 and a crossed C5 drives the residue to
+       1.1 V.
+     - breaks the function
+     - Every transfer is wired straight. The only sign switches are the bottom
+       plate of C5 (straight or crossed by the decision) and the bottom plate of
+       C3 in t5 (crossed).
+     - ``seq_tb`` converts +0.3, -0.0034, +0.4575, +0.0034 and -0.4634 V
+       through an ideal loop driven by the enables; ``adc_tt`` and ``adc_dc``
+       convert inputs of both signs on transistors.
+   * - 2
+     - A 2 um/4 um transmission gate at 0.55 V is 46 kOhm at ss, -40 C, 1.08 V,
+       so half-cycle transfers through mid-rail switches do not settle.
+     - breaks the function at ss_cold
+     - Summing nodes and top plates sit at VCMI (about 0.3 V) behind NMOS
+       switches (``sw_top``). Bottom plates use wide transmission gates
+       (``sw_tg``).
+     - ``switch_ron`` prints the on-resistance of each switch kind at 0.30,
+       0.55 and 0.80 V; ``ota_settle`` and ``adc_dc`` at ss_cold.
+   * - 3
+     - A two-pair CMFB that compares an output at 0.30 or 0.80 V with VCM is cut
+       off on one side, so the common-mode loop has almost no gain on every bit.
+     - misses ``adc_dc`` and the test-mode rows at ss_cold
+     - The CMFB pairs are kept linear over +-0.25 V per side.
+     - ``ota_stab`` prints ``pm_cm_deg`` with the outputs at 0 and +-0.25 V per
+       side; ``tm_short``, ``tm_ref``.
+   * - 4
+     - The auto-zero loop of each OTA crosses over at 1.5 to 2 times the
+       transfer loop, where 0 to 20 degrees of margin are left.
+     - margin, wrong stored offset
+     - The auto-zero loop is budgeted on its own at 45 degrees.
+     - ``ota_stab`` prints ``pm_az_deg``, held by a goal of the configuration.
+   * - 5
+     - The first auto-zero after power-up can happen while the bias is still
+       starting, and its conversion still raises DONE.
+     - breaks the first conversion
+     - A 32-cycle auto-zero hold follows the reset release, with no DONE.
+     - ``seq_tb`` checks 98 to 99 cycles from release to the first DONE and a
+       single DONE; ``bias_start``.
+   * - 6
+     - TM set together with the reset release reached the first conversion
+       through a synchroniser that still held 00.
+     - misses ``tm_short`` and ``tm_ref``
+     - The TM synchroniser is not reset and the mode is taken at the edge that
+       starts cycle 0, so TM must be stable 3 clocks ahead.
+     - ``seq_tb`` sets TM with the reset release and changes it in cycle 61;
+       the ``adc`` bench sets TM before the release.
+   * - 7
+     - DONE given only on a changed code never repeats for a constant input.
+     - breaks the handshake
+     - DONE is high for one clock after every conversion.
+     - ``seq_tb`` counts two DONE pulses for two equal codes.
+   * - 8
+     - An offset u at S2 or v at S1 enters every transfer, so the mid-scale
+       transition moves by about c + 4u + 7v and a code can vanish.
+     - misses ``model_missing``
+     - Budget of 0.6 mV for abs(c) + 4 abs(u) + 7 abs(v); small NMOS switches
+       at VCMI; stage fits measured on the running stage.
+     - ``model_missing`` and ``model_inl`` once the model is built (not
+       covered yet, listed in ``signoff/pending``).
+   * - 9
+     - kT/C on CO1 and CO2, retaken every conversion, reaches the input with a
+       gain of about 6.4 and takes the SNR to about 54 dB.
+     - misses the SNDR stretch row
+     - C1 to C4 at 2 pF, C5 at 1 pF, CO1 and CO2 at 8 pF and CO3 at 1 pF per
+       side.
+     - ``model_sndr`` once the model is built (not covered yet, listed).
+   * - 10
+     - A whole conversion of several hundred transistors runs for 5 to 10 CPU
+       minutes, so the adc runs alone would exceed the CI limit on 2 cores.
+     - breaks CI on 2 cores
+     - One driver per switch group serves both sides; CI stays within 200
+       CPU minutes.
+     - ``.ci/run`` prints its own time; the CPU time of the first conversion
+       at ss_cold is in ``design_notes.rst``.
+   * - 11
+     - Enables of a phi1 switch that change at the falling clock edge can still
+       meet phi1 high, because phi1 falls after CLK, and pulse a reset.
+     - wrong codes in silicon
+     - The sequencer registers every phi1 enable on the rising edge of phi2 and
+       every phi2 enable on the rising edge of phi1, so an enable only moves
+       while its own phase is low, whatever the routing delay.
+     - ``seq_tb`` fails on any enable that changes while its phase is high; the
+       ``adc`` bench clocks the sequencer from the generated phases.
+   * - 12
+     - A transistor conversion that starts already auto-zeroed hides an
+       auto-zero too slow to clear CO1 after A1 sat at full scale.
+     - every conversion after the first is wrong
+     - The ``adc`` bench first samples and transfers the reference, so A1 and A2
+       sit at full scale when the judged conversion's cycle 0 starts.
+     - ``adc_tt``, ``adc_dc``, ``tm_short``, ``tm_ref``.
+   * - 13
+     - A fast supply ramp starts the mirror through coupling even when the
+       start-up is dead, while a 10 ms ramp may leave it off.
+     - dead amplifiers with every row met
+     - ``bias_start`` also releases the mirror from a clamped zero-current state
+       with the supply up, and ramps the supply over 10 ms.
+     - ``bias_start``; the planted fault ``dead_startup`` fails only through
+       the forced case.
