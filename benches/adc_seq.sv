@@ -1,8 +1,8 @@
-// Sequencer as the adc bench runs it. The run starts from the operating point,
-// so in place of the post-reset hold the bench steps through the sample and
-// first transfer of a conversion in reference mode (A1 and A2 end at full
-// scale) and then jumps to the end of that conversion. The judged conversion
-// therefore auto-zeroes from the same large outputs as in continuous running.
+// Sequencer as the adc bench runs it. The run starts at power-up, so in place
+// of the post-reset hold the bench steps through the sample and first transfer
+// of a conversion in reference mode (A1 and A2 end at full scale) and then
+// jumps to the end of that conversion. The judged conversion therefore
+// auto-zeroes from the same large outputs as in continuous running.
 `timescale 1ns / 1ps
 
 module adc_seq (
@@ -19,17 +19,24 @@ module adc_seq (
 
   caudal_seq seq (.*);
 
-  initial begin
-    @(posedge seq.rst_int_n);
-    #1;
-    seq.holding = 1'b0;
-    seq.cycle = 6'd0;
-    seq.mode = seq.MODE_REF;
+  // Phi1 edges since the reset release. The state is set at the falling edge
+  // of phi1, half a cycle away from every register's clock edge.
+  int edges = 0;
+  always @(posedge phi1) if (rst_n) edges <= edges + 1;
 
-    // end of cycle 2: the next phi1 closes this conversion
-    @(posedge phi1);
-    @(posedge phi1);
-    #1 seq.cycle = 6'd63;
+  always @(negedge phi1) begin
+    if (edges == 2) begin
+      seq.rst_sync = 2'b11;
+      seq.holding = 1'b0;
+      seq.hold_count = '0;
+      seq.cycle = 6'd0;
+      seq.step = 3'd0;
+      seq.bits = '0;
+      seq.mode = seq.MODE_REF;
+    end
+
+    // the next phi1 closes the preparatory conversion
+    if (edges == 4) seq.cycle = 6'd63;
   end
 
 endmodule

@@ -134,12 +134,38 @@ Transmission gates too narrow at ss_cold
 Whole converter
 ---------------
 
+Gate nets shorted to the C5 bottom plates
+   The first whole conversion at tt gave 417 for -0.2065 V (ideal 300) and
+   721 for +0.4575 V (ideal 980). A2 jumped to 1.1 V in every t3. The driver
+   outputs of the C5 sign groups were named C5BP and C5BN in the network, the
+   same names as the bottom plates of C5, so the drivers drove the plates. The
+   gate nets are now C5BS (straight) and C5BX (crossed).
+
 Operating point of the whole converter
-   At the operating point the sequencer's outputs in d_cosim are still low, so
-   every switch is open and the gates behind CO1 and CO2 float. Source stepping
-   ran for minutes and failed. The ``adc`` bench now starts at power-up with
-   ``uic`` and the sequencer in reset, which holds every amplifier in
-   auto-zero from the first nanosecond.
+   At the operating point the sequencer in d_cosim has not run yet, so all its
+   outputs are low, every switch is open and the gates behind CO1 and CO2
+   float. Source stepping ran for minutes. Starting with ``uic`` instead left
+   the amplifiers far from their operating point after 0.9 us, and the run
+   stopped there with a time step too small. The ``adc`` bench now holds the
+   phi2 enables of auto-zero and of the C1 and C3 plate resets high for the
+   first 30 ns through a bench-only OR with a power-on pulse, so the operating
+   point has no floating node and converges.
+
+Sequencer counting two edges for one
+   After the plate fix, codes came out 0 and the second DONE came two cycles
+   early. The bridges into d_cosim had separate low and high thresholds, and a
+   level between them reads as unknown, so a phase edge went 0 to x to 1 and
+   clocked the sequencer twice whenever a time point fell inside the band. The
+   bridges now have one threshold at half the supply.
+
+Whole conversion too slow
+   With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
+   conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``
+   restores the default and reltol 1e-3 in the ``adc`` deck brings a
+   conversion to about 15 CPU minutes at tt (first 2 us: 6.8 CPU minutes at
+   reltol 1e-4 and trtol 1, 1.5 at reltol 1e-3 and trtol 7). That is still
+   well over the 4 CPU-minute budget; 666 transistors are simulated, and the
+   phase generator and drivers are half of them.
 
 Sequencer
 ---------
