@@ -41,7 +41,60 @@ SPICE above them, estimated wire loads), run by `signoff sim` or `signoff run`
 on `signoff/caudal-cycle.toml`. Nothing is drawn or extracted yet, and the
 real-number model is not built, so no figure comes from either.
 
-RESULTS_TABLE
+### Whole converter on transistors, tt (27 C, 1.2 V)
+
+One conversion per input, with the sequencer in d_cosim, from
+`signoff sim signoff/caudal-cycle.toml adc --corner tt` on 2026-12-20.
+
+| Input (differential) | TM | Code | Ideal code | Error (LSB) | Power (mW) |
+|---|---|---|---|---|---|
+| -0.4634 V | 00 | 37 | 37 | 0 | 0.852 |
+| -0.2065 V | 00 | 300 | 300 | 0 | 0.853 |
+| +0.0034 V | 00 | 515 | 515 | 0 | 0.851 |
+| +0.4575 V | 00 | 980 | 980 | 0 | 0.852 |
+| +0.3 V on the pins | 01 (shorted) | 512 | 510 to 514 | | 0.849 |
+| -0.3 V on the pins | 10 (reference) | 1023 | at least 1021 | | 0.847 |
+
+Power is the supply power of the analog core averaged over one conversion
+(limit 1.5 mW). The sequencer is simulated as logic, so its power is not in
+the figure.
+
+### Blocks, schematic
+
+From `signoff sim` of each bench on 2026-12-20, each corner run once (cmp_offset
+over 40 mismatch samples at ss and ss_cold).
+
+| Row | Figure | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|---|
+| ota_settle | 0.5 V step to 0.5 mV (ns) | at most 120 | 70.5 | 91.1 | 104.3 | 64.9 |
+| ota_pm | transfer loop phase margin (deg) | at least 60 | 85.2 | 88.0 | 104.6 | 83.8 |
+| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 95.2 | 96.0 | 99.8 | 94.6 |
+| goal | auto-zero loop phase margin (deg) | at least 45 | 93.7 | 96.9 | 91.9 | 92.1 |
+| pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 91.2 | 105.6 | 83.1 |
+| pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.5 | 64.4 | 67.9 | 58.4 |
+| cmp_offset | residual offset (mV) | within +-0.5 | | -0.125 to +0.075 | -0.025 to +0.025 | |
+| bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
+| goal | bottom-plate gate on 2 pF (ns) | at most 10 | | | 8.3 | |
+
+The OTA settling is a schematic figure, while the specification asks for it
+after extraction, which waits for the layout. The bias start-up figure of 1 us
+is the time step of the 10 ms ramp case. The other two cases start in 0.02 to
+0.14 us.
+
+### Sequencer
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| seq_bench | failed checks in seq_tb (Icarus) | 0 | 0 |
+| seq_reset | unknown outputs after reset (Icarus) | 0 | 0 |
+| seq_setup | worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 134.8 |
+| seq_hold | worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.087 |
+| seq_route | detailed-route violations | 0 | 0 |
+
+The sequencer has 327 cells after the flow (`make -f flow/flow.mk flow`).
+
+The model rows, the layout of the OTA and the capacitor array, and the rows
+that need them are open; `signoff/pending` lists each with its reason.
 
 ## Use
 
