@@ -158,6 +158,17 @@ Sequencer counting two edges for one
    clocked the sequencer twice whenever a time point fell inside the band. The
    bridges now have one threshold at half the supply.
 
+Operating point at ss_cold and ff
+   With the power-on enables the operating point converges at tt and ss (by
+   the transient fallback), but at ss_cold and ff gmin and source stepping end
+   in nan and the fallback stops, so no conversion runs there. Three variants
+   were tried at ss_cold on the operating point alone: rshunt of 1 TOhm, 200
+   gmin and source steps, and rshunt of 10 GOhm with gmin of 1e-11. None had
+   converged after 2.5 CPU minutes. A start with ``uic`` ran 0.6 us at ss_cold
+   without trouble, but from zero the amplifiers take longer than the bench's
+   auto-zero to settle. Not fixed in the first cut; the first ss_cold conversion
+   could therefore not be timed.
+
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
    conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``

@@ -36,7 +36,9 @@ covers it now.
        switches (``sw_top``). Bottom plates use wide transmission gates
        (``sw_tg``).
      - ``switch_ron`` prints the on-resistance of each switch kind at 0.30,
-       0.55 and 0.80 V; ``ota_settle`` and ``adc_dc`` at ss_cold.
+       0.55 and 0.80 V, and the project's rows ``switch_top_rc`` and
+       ``switch_tg_rc`` hold Ron times 2 pF under 10 ns at every corner;
+       ``ota_settle`` and ``adc_dc`` at ss_cold.
    * - 3
      - A two-pair CMFB that compares an output at 0.30 or 0.80 V with VCM is cut
        off on one side, so the common-mode loop has almost no gain on every bit.
@@ -49,7 +51,8 @@ covers it now.
        transfer loop, where 0 to 20 degrees of margin are left.
      - margin, wrong stored offset
      - The auto-zero loop is budgeted on its own at 45 degrees.
-     - ``ota_stab`` prints ``pm_az_deg``, held by a goal of the configuration.
+     - ``ota_stab`` prints ``pm_az_deg``, held at 45 degrees by the project's
+       row ``ota_az_pm``.
    * - 5
      - The first auto-zero after power-up can happen while the bias is still
        starting, and its conversion still raises DONE.

@@ -69,14 +69,16 @@ over 40 mismatch samples at ss and ss_cold).
 | ota_settle | 0.5 V step to 0.5 mV (ns) | at most 120 | 70.5 | 91.1 | 104.3 | 64.9 |
 | ota_pm | transfer loop phase margin (deg) | at least 60 | 85.2 | 88.0 | 104.6 | 83.8 |
 | ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 95.2 | 96.0 | 99.8 | 94.6 |
-| goal | auto-zero loop phase margin (deg) | at least 45 | 93.7 | 96.9 | 91.9 | 92.1 |
+| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 93.7 | 96.9 | 91.9 | 92.1 |
 | pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 91.2 | 105.6 | 83.1 |
 | pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.5 | 64.4 | 67.9 | 58.4 |
 | cmp_offset | residual offset (mV) | within +-0.5 | | -0.125 to +0.075 | -0.025 to +0.025 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
-| goal | bottom-plate gate on 2 pF (ns) | at most 10 | | | 8.3 | |
+| switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1.0 | 8.3 | 0.15 |
+| switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 1.3 | 2.4 | 2.7 | 0.83 |
 
-The OTA settling is a schematic figure, while the specification asks for it
+The rows ota_az_pm, switch_tg_rc and switch_top_rc are the project's own, from the
+design review. The OTA settling is a schematic figure, while the specification asks for it
 after extraction, which waits for the layout. The bias start-up figure of 1 us
 is the time step of the 10 ms ramp case. The other two cases start in 0.02 to
 0.14 us.
