@@ -172,11 +172,14 @@ Operating point at ss_cold and ff
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
    conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``
-   restores the default and reltol 1e-3 in the ``adc`` deck brings a
-   conversion to about 15 CPU minutes at tt (first 2 us: 6.8 CPU minutes at
-   reltol 1e-4 and trtol 1, 1.5 at reltol 1e-3 and trtol 7). That is still
-   well over the 4 CPU-minute budget; 666 transistors are simulated, and the
-   phase generator and drivers are half of them.
+   restores the default and reltol 1e-3 in the ``adc`` deck cuts the first
+   2 us from 6.8 to 1.5 CPU minutes. In the CI run of the first cut a whole
+   conversion took 18 to 26 CPU minutes at tt and 18 to 35 at ss, and one ss
+   run passed the 45-minute limit. The whole CI run took 346 CPU minutes
+   (52 minutes on 8 cores). That is well over the 4 CPU-minute budget and
+   would not fit a 2-core machine. 666 transistors are simulated, and the
+   phase generator and the drivers are half of them, so they are the first
+   place to thin.
 
 Sequencer
 ---------

@@ -92,10 +92,12 @@ covers it now.
      - A whole conversion of several hundred transistors runs for 5 to 10 CPU
        minutes, so the adc runs alone would exceed the CI limit on 2 cores.
      - breaks CI on 2 cores
-     - One driver per switch group serves both sides; CI stays within 200
-       CPU minutes.
-     - ``.ci/run`` prints its own time; the CPU time of the first conversion
-       at ss_cold is in ``design_notes.rst``.
+     - One driver per switch group serves both sides; the ``adc`` deck
+       restores trtol 7 for the XSPICE bridges and runs at reltol 1e-3.
+     - ``.ci/run`` prints its own time. Not met yet: a conversion takes 18 to
+       35 CPU minutes and the first CI run 346 CPU minutes, listed in
+       ``signoff/pending``; ss_cold does not convert yet, so its conversion
+       could not be timed.
    * - 11
      - Enables of a phi1 switch that change at the falling clock edge can still
        meet phi1 high, because phi1 falls after CLK, and pulse a reset.
