@@ -55,11 +55,11 @@ One conversion per input, with the sequencer in d_cosim, from
 | +0.3 V on the pins | 01 (shorted) | 512 | 510 to 514 | | 0.849 |
 | -0.3 V on the pins | 10 (reference) | 1023 | at least 1021 | | 0.847 |
 
-In the CI run of the same commit the ss corner (105 C, 1.08 V) gave 37, 300
-and 515 for the first three inputs and 1023 in reference mode; the +0.4575 V
-run passed the 45-minute limit. At ss_cold and ff the operating point of the
-whole converter does not converge yet, so those rows stand in
-`signoff/pending`.
+In the first CI run (commit 5fe08d7, the same circuit and benches) the ss
+corner (105 C, 1.08 V) gave 37, 300 and 515 for the first three inputs and
+1023 in reference mode, and the +0.4575 V run passed the 45-minute limit. At
+ss_cold and ff the operating point of the whole converter does not converge
+yet, so those rows stand in `signoff/pending`.
 
 Power is the supply power of the analog core averaged over one conversion
 (limit 1.5 mW). The sequencer is simulated as logic, so its power is not in
