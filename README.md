@@ -55,11 +55,11 @@ One conversion per input, with the sequencer in d_cosim, from
 | +0.3 V on the pins | 01 (shorted) | 512 | 510 to 514 | | 0.849 |
 | -0.3 V on the pins | 10 (reference) | 1023 | at least 1021 | | 0.847 |
 
-In the first CI run (commit 5fe08d7, the same circuit and benches) the ss
-corner (105 C, 1.08 V) gave 37, 300 and 515 for the first three inputs and
-1023 in reference mode, and the +0.4575 V run passed the 45-minute limit. At
-ss_cold and ff the operating point of the whole converter does not converge
-yet, so those rows stand in `signoff/pending`.
+In the CI run of commit 43d5047 (the same circuit and benches) the ss corner
+(105 C, 1.08 V) gave 37, 300, 515 and 980 for the four inputs, 512 with the
+input shorted and 1023 in reference mode, all exact. At ss_cold and ff the
+operating point of the whole converter does not converge yet, so those rows
+stand in `signoff/pending`.
 
 Power is the supply power of the analog core averaged over one conversion
 (limit 1.5 mW). The sequencer is simulated as logic, so its power is not in
@@ -118,7 +118,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). It took 52 minutes on 8 cores:
+in `signoff/`, then the open items). It took 45 to 52 minutes on 8 cores:
 
 ```
 bash .ci/run
