@@ -1,65 +1,45 @@
 * caudal-cycle comparator: residual offset after auto-zero, by a staircase threshold search
 
 .include ../spice/comparator.spice
+.include bias_feed.spice
 
-* One auto-zero cycle, then 21 steps of 0.05 mV from -0.5 mV to +0.5 mV at the input. Each step
-* is a full t1 (reset, amplify) followed by a latch cycle, and Q is read at the end of the latch cycle.
-.param nstep=21
+* One auto-zero cycle, then 9 test steps of 0.125 mV from -0.5 mV to +0.5 mV at the input. Every test
+* step follows a full-scale residue of one sign (sgn), as a decision in the converter follows large
+* residues, and the deck runs once for each sign. A step is a full t1 (reset, amplify) followed by a
+* latch cycle, and Q is read at the end of the latch cycle.
+.param nstep=9 vstep=0.125m vlow=-0.5m sgn=1 vfs=0.25
 .param tnov=2n tedge=1n
 
-* supplies and references
+* supplies, references and bias
 Vvdd vdd 0 {vdd}
-Vbias vbias 0 {vdd}
-Iib vbias ib 10u
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
+Xbias vdd 0 vcm ib vcmi bias_pre
 
-* residue staircase, half on each side of VCM, through the source resistance
+* residue: the full-scale pulse in the first decision of every four cycles, the staircase under it
 Vin_cm in_cm 0 {vcm}
-Vinp inp_src in_cm pwl(
-+ 0 -250u
-+ {2.5/fclk} -250u {2.5/fclk+10n} -225u
-+ {4.5/fclk} -225u {4.5/fclk+10n} -200u
-+ {6.5/fclk} -200u {6.5/fclk+10n} -175u
-+ {8.5/fclk} -175u {8.5/fclk+10n} -150u
-+ {10.5/fclk} -150u {10.5/fclk+10n} -125u
-+ {12.5/fclk} -125u {12.5/fclk+10n} -100u
-+ {14.5/fclk} -100u {14.5/fclk+10n} -75u
-+ {16.5/fclk} -75u {16.5/fclk+10n} -50u
-+ {18.5/fclk} -50u {18.5/fclk+10n} -25u
-+ {20.5/fclk} -25u {20.5/fclk+10n} 0u
-+ {22.5/fclk} 0u {22.5/fclk+10n} 25u
-+ {24.5/fclk} 25u {24.5/fclk+10n} 50u
-+ {26.5/fclk} 50u {26.5/fclk+10n} 75u
-+ {28.5/fclk} 75u {28.5/fclk+10n} 100u
-+ {30.5/fclk} 100u {30.5/fclk+10n} 125u
-+ {32.5/fclk} 125u {32.5/fclk+10n} 150u
-+ {34.5/fclk} 150u {34.5/fclk+10n} 175u
-+ {36.5/fclk} 175u {36.5/fclk+10n} 200u
-+ {38.5/fclk} 200u {38.5/fclk+10n} 225u
-+ {40.5/fclk} 225u {40.5/fclk+10n} 250u)
-Vinn in_cm inn_src pwl(
-+ 0 -250u
-+ {2.5/fclk} -250u {2.5/fclk+10n} -225u
-+ {4.5/fclk} -225u {4.5/fclk+10n} -200u
-+ {6.5/fclk} -200u {6.5/fclk+10n} -175u
-+ {8.5/fclk} -175u {8.5/fclk+10n} -150u
-+ {10.5/fclk} -150u {10.5/fclk+10n} -125u
-+ {12.5/fclk} -125u {12.5/fclk+10n} -100u
-+ {14.5/fclk} -100u {14.5/fclk+10n} -75u
-+ {16.5/fclk} -75u {16.5/fclk+10n} -50u
-+ {18.5/fclk} -50u {18.5/fclk+10n} -25u
-+ {20.5/fclk} -25u {20.5/fclk+10n} 0u
-+ {22.5/fclk} 0u {22.5/fclk+10n} 25u
-+ {24.5/fclk} 25u {24.5/fclk+10n} 50u
-+ {26.5/fclk} 50u {26.5/fclk+10n} 75u
-+ {28.5/fclk} 75u {28.5/fclk+10n} 100u
-+ {30.5/fclk} 100u {30.5/fclk+10n} 125u
-+ {32.5/fclk} 125u {32.5/fclk+10n} 150u
-+ {34.5/fclk} 150u {34.5/fclk+10n} 175u
-+ {36.5/fclk} 175u {36.5/fclk+10n} 200u
-+ {38.5/fclk} 200u {38.5/fclk+10n} 225u
-+ {40.5/fclk} 225u {40.5/fclk+10n} 250u)
+Vfsp fsp in_cm pulse({sgn*vfs} 0 {2.5/fclk} 10n 10n {2/fclk-10n} {4/fclk})
+Vfsn in_cm fsn pulse({sgn*vfs} 0 {2.5/fclk} 10n 10n {2/fclk-10n} {4/fclk})
+Vinp inp_src fsp pwl(
++ 0 {vlow/2}
++ {4.5/fclk} {vlow/2} {4.5/fclk+10n} {(vlow+vstep)/2}
++ {8.5/fclk} {(vlow+vstep)/2} {8.5/fclk+10n} {(vlow+2*vstep)/2}
++ {12.5/fclk} {(vlow+2*vstep)/2} {12.5/fclk+10n} {(vlow+3*vstep)/2}
++ {16.5/fclk} {(vlow+3*vstep)/2} {16.5/fclk+10n} {(vlow+4*vstep)/2}
++ {20.5/fclk} {(vlow+4*vstep)/2} {20.5/fclk+10n} {(vlow+5*vstep)/2}
++ {24.5/fclk} {(vlow+5*vstep)/2} {24.5/fclk+10n} {(vlow+6*vstep)/2}
++ {28.5/fclk} {(vlow+6*vstep)/2} {28.5/fclk+10n} {(vlow+7*vstep)/2}
++ {32.5/fclk} {(vlow+7*vstep)/2} {32.5/fclk+10n} {(vlow+8*vstep)/2})
+Vinn fsn inn_src pwl(
++ 0 {vlow/2}
++ {4.5/fclk} {vlow/2} {4.5/fclk+10n} {(vlow+vstep)/2}
++ {8.5/fclk} {(vlow+vstep)/2} {8.5/fclk+10n} {(vlow+2*vstep)/2}
++ {12.5/fclk} {(vlow+2*vstep)/2} {12.5/fclk+10n} {(vlow+3*vstep)/2}
++ {16.5/fclk} {(vlow+3*vstep)/2} {16.5/fclk+10n} {(vlow+4*vstep)/2}
++ {20.5/fclk} {(vlow+4*vstep)/2} {20.5/fclk+10n} {(vlow+5*vstep)/2}
++ {24.5/fclk} {(vlow+5*vstep)/2} {24.5/fclk+10n} {(vlow+6*vstep)/2}
++ {28.5/fclk} {(vlow+6*vstep)/2} {28.5/fclk+10n} {(vlow+7*vstep)/2}
++ {32.5/fclk} {(vlow+7*vstep)/2} {32.5/fclk+10n} {(vlow+8*vstep)/2})
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
 
@@ -87,7 +67,8 @@ Rrst rst_src rst 50
 Rrstb rstb_src rstb 50
 Rlat lat_src lat 50
 
-Xcmp vdd 0 vcm inp inn ib az azb scm scmb con conb rst rstb lat q qb comparator
+Vprobe vdd vdd_cmp 0
+Xcmp vdd_cmp 0 vcm inp inn ib az azb scm scmb con conb rst rstb lat q qb comparator
 
 * The operating point finds the set-reset latch balanced, and a noiseless transient keeps it there
 * until the first firing. Start it from a clean state instead.
@@ -103,57 +84,66 @@ XMbn qbi qb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMbp qbi qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 
 * The step limit only applies between edges; every source corner is a breakpoint.
-.tran 20n {(2*nstep+1)/fclk}
+.tran 20n {(4*nstep+1)/fclk}
 
 .control
 set num_threads=1
-run
-let tper = v(period)[0]
-
-* preamp supply in the quiet half of the first latch cycle
-let tfrom = 2.7*tper
-let tto = 2.95*tper
-meas tran pre_idd avg i(Vvdd) from=$&tfrom to=$&tto
-let pre_idd_ua = -pre_idd*1e6
-
-* threshold: count the zeros over the staircase
-let nzero = 0
-let flips = 0
-let qlast = 0
-let k = 0
-while k < 21
-  let tread = (2*k+3)*tper - 5e-9
-  meas tran qread find v(q) at=$&tread
-  let qbit = qread gt 0.5
-  if qbit eq 0
-    let nzero = nzero + 1
+let run = 0
+foreach sign 1 -1
+  if run gt 0
+    reset
+    alterparam sgn = $sign
   end
-  if k gt 0
-    if qbit ne qlast
-      let flips = flips + 1
+  run
+  let run = run + 1
+  let tper = v(period)[0]
+
+  * preamp supply in the quiet half of the first latch cycle
+  let tfrom = 2.7*tper
+  let tto = 2.95*tper
+  meas tran pre_idd avg i(Vprobe) from=$&tfrom to=$&tto
+  let pre_idd_ua = pre_idd*1e6
+
+  * threshold: count the zeros over the test steps
+  let nzero = 0
+  let flips = 0
+  let qlast = 0
+  let k = 0
+  while k < 9
+    let tread = (4*k+5)*tper - 5e-9
+    meas tran qread find v(q) at=$&tread
+    let qbit = qread gt 0.5
+    if qbit eq 0
+      let nzero = nzero + 1
     end
+    if k gt 0
+      if qbit ne qlast
+        let flips = flips + 1
+      end
+    end
+    let qlast = qbit
+    let k = k + 1
   end
-  let qlast = qbit
-  let k = k + 1
-end
-let vos_mv = -0.5 + (nzero - 0.5)*0.05
-print pre_idd_ua flips vos_mv
+  let vos_mv = -0.5 + (nzero - 0.5)*0.125
+  let full_scale_sign = $sign
+  print full_scale_sign pre_idd_ua flips vos_mv
 
-* gain at the end of the amplify half-cycle, just before CON opens, from the two steps on either
-* side of the threshold
-let odiff = v(xcmp.on)-v(xcmp.op)
-let gdiff = v(xcmp.gp)-v(xcmp.gn)
-if nzero gt 0
-  if nzero lt 21
-    let tend = (2*nzero)*tper - 2.5n
-    meas tran od0 find odiff at=$&tend
-    meas tran gd0 find gdiff at=$&tend
-    let tend = (2*nzero+2)*tper - 2.5n
-    meas tran od1 find odiff at=$&tend
-    meas tran gd1 find gdiff at=$&tend
-    let pre_gain = (od1-od0)/(gd1-gd0)
-    let cmp_gain = (od1-od0)/0.05m
-    print pre_gain cmp_gain
+  * gain at the end of the amplify half-cycle, just before CON opens, from the two test steps on
+  * either side of the threshold
+  let odiff = v(xcmp.on)-v(xcmp.op)
+  let gdiff = v(xcmp.gp)-v(xcmp.gn)
+  if nzero gt 0
+    if nzero lt 9
+      let tend = (4*nzero)*tper - 2.5n
+      meas tran od0 find odiff at=$&tend
+      meas tran gd0 find gdiff at=$&tend
+      let tend = (4*nzero+4)*tper - 2.5n
+      meas tran od1 find odiff at=$&tend
+      meas tran gd1 find gdiff at=$&tend
+      let pre_gain = (od1-od0)/(gd1-gd0)
+      let cmp_gain = (od1-od0)/0.125m
+      print pre_gain cmp_gain
+    end
   end
 end
 .endc

@@ -1,14 +1,13 @@
 * ota_settle: OTA as a unity-gain charge-transfer stage with the OTA2 output load
 
+.include bias_feed.spice
+
 * supplies, references and bias
 vdd vdd 0 {vdd}
 vcm_src vcm_s 0 {vcm}
 rcm_ota vcm_s vcmo 50
 rcm_ref vcm_s vcmr 50
-vcmi_src vcmi_s 0 0.3
-rcmi vcmi_s vcmi 1k
-xcmi vcmi 0 cap_cmim w=18.2u l=18.2u m=20
-iib vdd ib 10u
+xbias vdd 0 vcmo ib vcmi bias_ota
 
 * input: +-0.25 V per side in the first cycle, swapped in the second
 vinp_src vinp_s 0 pwl(0 {vcm+0.25} 1700n {vcm+0.25} 1701n {vcm-0.25})
@@ -33,8 +32,9 @@ rtr tr_s tr 100
 rtrb trb_s trb 100
 rnext next_s next 100
 
-* device under test
-xota vdd 0 gp gn outp outn vcmo ib ota
+* device under test, its supply through a probe
+vprobe vdd vdd_ota 0
+xota vdd_ota 0 gp gn outp outn vcmo ib ota
 
 * P side: C1 and C2 at 2 pF, CO at 8 pF
 xc1p sp bp cap_cmim w=18.2u l=18.2u m=4
@@ -89,8 +89,8 @@ tran 0.2n 3400n 0 0.2n
 let vd = v(outp) - v(outn)
 
 * supply of the OTA alone, IB excluded
-meas tran idd avg i(vdd) from=100n to=290n
-let ota_supply_ua = -idd * 1e6 - 10
+meas tran idd avg i(vprobe) from=100n to=290n
+let ota_supply_ua = idd * 1e6
 print ota_supply_ua
 
 * first transfer, +0.5 V

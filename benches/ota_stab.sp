@@ -1,5 +1,7 @@
 * ota_stab: OTA loop gains in the transfer, auto-zero and common-mode loops
 
+.include bias_feed.spice
+
 * transfer phase: C2 closes the loop from the output to the summing node, the bottom plate of C1
 * sits on VCM, and CO runs from the summing node to the gate node a (the OTA input pin is g).
 * DC comes from large inductors (gate from the output less vod, summing node from VCMI).
@@ -93,15 +95,12 @@ xwno outn 0 cparasitic c=20f
 xwng pgn 0 cparasitic c=50f
 .ends
 
-* references, one set per copy so that an injection stays in its own copy
+* references and a bias cell per copy, so that an injection stays in its own copy
 .subckt refs vdd vcmo vcmr vcmi ib vcm_s
 rcm_ota vcm_s vcmo 50
 vcm_ref vcmr_s 0 {vcm}
 rcm_ref vcmr_s vcmr 50
-vcmi_src vcmi_s 0 0.3
-rcmi vcmi_s vcmi 1k
-xcmi vcmi 0 cap_cmim w=18.2u l=18.2u m=20
-iib vdd ib 10u
+xbias vdd 0 vcmo ib vcmi bias_ota
 .ends
 
 vdd vdd 0 {vdd}
@@ -151,6 +150,15 @@ ccmf_c xc.xota.cmf 0 1e-18
 
 .control
 set copies = ( a b c z )
+
+* output common-mode error with the outputs held at 0 and +-0.25 V per side
+op
+foreach s a b c
+  let cm_err_mv = 1000 * ((v(outp_{$s}) + v(outn_{$s})) / 2 - v(vcmr_{$s}))
+  print cm_err_mv
+  let vod_v = v(outp_{$s}) - v(outn_{$s})
+  print vod_v
+end
 
 * differential voltage injection
 foreach s $copies
@@ -228,6 +236,12 @@ foreach name loop_dm_a loop_dm_b loop_dm_c loop_dm_z loop_cm_a loop_cm_b loop_cm
   end
   let pm_{$name} = pm
   let fu_{$name} = fu / 1e6
+end
+
+* low-frequency loop gain of the transfer loop at 0 and +-0.25 V per side
+foreach s a b c
+  let loop_gain_db = 20 * log10(mag(loop_dm_{$s}[0]))
+  print loop_gain_db
 end
 
 let pm_dm_deg = pm_loop_dm_a

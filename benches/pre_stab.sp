@@ -1,12 +1,13 @@
 * caudal-cycle preamp: auto-zero loop and common-mode loop gains by AC analysis
 
 .include ../spice/comparator.spice
+.include bias_feed.spice
 
 * supplies, references and the residue held at VCM
 Vvdd vdd 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
-Iib vdd ib 10u
+Xbias vdd 0 vcm ib vcmi bias_pre
 Vin in_src 0 {vcm}
 Rinp in_src inp {rsrc}
 Rinn in_src inn {rsrc}

@@ -36,10 +36,14 @@ C {devices/lab_pin.sym} -20 -200 2 0 {name=l14 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l15 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {K=8 for nVT ln8 on R1} 70 -165 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R1 w=1e-6 l=62.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=R1 w=1e-6 l=31.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=NR}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {sets 5 uA} 90 35 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l18 sig_type=std_logic lab=NS}
+T {sets 5 uA with R1S} 90 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 20 120 0 0 {name=R1S w=0.5e-6 l=571.4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 20 90 0 0 {name=l90 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 20 150 0 0 {name=l91 sig_type=std_logic lab=VSS}
+T {half of R1 in rsil: its +3100 ppm/K lifts the cold ss current from 6.4 to 7.1 uA} 90 125 0 0 0.2 0.2 {}
 T {outputs} 800 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -500 0 0 {name=MP5 l=2u w=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -470 0 0 {name=l19 sig_type=std_logic lab=IB1}
