@@ -58,3 +58,16 @@ build/rtl/seq_reset.vvp: rtl/caudal_seq.sv benches/seq_reset.sv
 
 # sequencer layout through the stock flow
 include flow/flow.mk
+
+# drawn cells: one Magic script each under layout/
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: build/gds/caparray.gds
+all: layout
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }

@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 0 150 0 0 {name=l70 lab=C5B_N}
 C {sg13g2_pr/cap_cmim.sym} 60 120 0 0 {name=C36 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 90 0 0 {name=l71 lab=C5T_N}
 C {devices/lab_pin.sym} 60 150 0 0 {name=l72 lab=C5B_N}
-T {dummies: ring units, plates to VSS} 600 -610 0 0 0.2 0.2 {}
+T {dummies: the ring of 28 units around the 6 x 6 core, so every active unit has the same neighbours; both plates on VSS} 600 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=C37 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l74 lab=VSS}
@@ -186,3 +186,45 @@ C {devices/lab_pin.sym} 900 -490 0 0 {name=l98 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 960 -520 0 0 {name=C50 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -550 0 0 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 960 -490 0 0 {name=l100 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 -440 0 0 {name=C51 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -470 0 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 600 -410 0 0 {name=l102 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 660 -440 0 0 {name=C52 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -470 0 0 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 660 -410 0 0 {name=l104 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 -440 0 0 {name=C53 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -470 0 0 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 720 -410 0 0 {name=l106 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 780 -440 0 0 {name=C54 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -470 0 0 {name=l107 lab=VSS}
+C {devices/lab_pin.sym} 780 -410 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 840 -440 0 0 {name=C55 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -470 0 0 {name=l109 lab=VSS}
+C {devices/lab_pin.sym} 840 -410 0 0 {name=l110 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -440 0 0 {name=C56 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -470 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 900 -410 0 0 {name=l112 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 960 -440 0 0 {name=C57 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -470 0 0 {name=l113 lab=VSS}
+C {devices/lab_pin.sym} 960 -410 0 0 {name=l114 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 -360 0 0 {name=C58 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -390 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 660 -360 0 0 {name=C59 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 -390 0 0 {name=l117 lab=VSS}
+C {devices/lab_pin.sym} 660 -330 0 0 {name=l118 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 720 -360 0 0 {name=C60 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -390 0 0 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 720 -330 0 0 {name=l120 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 780 -360 0 0 {name=C61 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -390 0 0 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 780 -330 0 0 {name=l122 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 840 -360 0 0 {name=C62 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 -390 0 0 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 840 -330 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -360 0 0 {name=C63 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -390 0 0 {name=l125 lab=VSS}
+C {devices/lab_pin.sym} 900 -330 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 960 -360 0 0 {name=C64 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 -390 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 960 -330 0 0 {name=l128 lab=VSS}

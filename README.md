@@ -38,8 +38,9 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 Every figure below is from the schematic (leaf cells as xschem netlists, hand
 SPICE above them, estimated wire loads), run by `signoff sim` or `signoff run`
-on `signoff/caudal-cycle.toml`. Nothing is drawn or extracted yet, and the
-real-number model is not built, so no figure comes from either.
+on `signoff/caudal-cycle.toml`, except the capacitor array's own table, which
+comes from its extracted layout. The real-number model is not built, so no
+figure comes from it.
 
 ### Whole converter on transistors, tt (27 C, 1.2 V)
 
@@ -101,8 +102,32 @@ is the time step of the 10 ms ramp case. The other two cases start in 0.02 to
 
 The sequencer has 327 cells after the flow (`make -f flow/flow.mk flow`).
 
-The model rows, the layout of the OTA and the capacitor array, and the rows
-that need them are open; `signoff/pending` lists each with its reason.
+### Capacitor array, extracted layout
+
+The array is drawn by `layout/caparray.tcl` (`make layout`) and judged on its
+own by `signoff/caparray.toml`. Its 36 units (C1 to C4 of four units and C5 of
+two, both sides) fill a 6 x 6 core in common centroid, inside a ring of 28
+dummy units on VSS. Top plates leave on TopMetal2 toward the north edge, where
+the summing-node switches sit, and bottom plates on Metal4 toward the south
+edge. The cell measures 482 x 258 um.
+
+![caparray](doc/caparray.png)
+
+From `signoff run -j 2 signoff/caparray.toml` on 2026-12-21, on the netlist
+that Magic extracts (capacitance only), with DRC clean and LVS matched.
+
+| Row | Figure | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|---|
+| cap_ratio | worst error of C5/C2, C1/C2 and C3/C4 on either side (%) | at most 0.1 | 0.0038 | 0.0035 | 0.0035 | 0.0043 |
+
+The remaining error is C1 and C3 of side P, whose middle units are stacked in
+pairs and gain 0.077 fF across their plates. C5/C2 is exact on the extracted
+netlist. With the kit's MIM mismatch (stretch row cap_ratio_mismatch, 30
+samples at tt) the worst sample reaches 0.105 %, two samples exceed 0.1 %,
+and C5/C2 has a sigma of 0.052 % on side P and 0.032 % on side N.
+
+The model rows, the layout of the OTA, and the rows that need them are open;
+`signoff/pending` lists each with its reason.
 
 ## Use
 
@@ -135,9 +160,10 @@ list of what is not met or not built yet.
 | `xschem/` | leaf cells: ota, preamp, latch, bias, caparray, sw_top, sw_tg |
 | `spice/` | hand SPICE above the leaves: comparator, network, clocks and drivers, adc_core |
 | `rtl/` | the sequencer |
+| `layout/` | Magic scripts of the drawn cells (caparray) |
 | `benches/` | ngspice decks and SystemVerilog testbenches |
 | `scripts/` | measurement scripts (Tcl) |
 | `flow/` | the sequencer's OpenROAD flow and its timing script |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `tests/` | own tests, their cases and the planted faults |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, the array's picture and its script |
