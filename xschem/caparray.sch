@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 0 150 0 0 {name=l70 lab=C5B_N}
 C {sg13g2_pr/cap_cmim.sym} 60 120 0 0 {name=C36 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 90 0 0 {name=l71 lab=C5T_N}
 C {devices/lab_pin.sym} 60 150 0 0 {name=l72 lab=C5B_N}
-T {dummies: the ring of 28 units around the 6 x 6 core, so every active unit has the same neighbours; both plates on VSS} 600 -640 0 0 0.2 0.2 {}
+T {dummies: the ring of 28 units around the 6 x 6 core gives every active unit the same neighbours. Both plates are on VSS.} 600 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -600 0 0 {name=C37 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 600 -570 0 0 {name=l74 lab=VSS}
