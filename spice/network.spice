@@ -77,7 +77,7 @@ Xc5bsn C5BN A2N C5BS C5BSB VDD VSS sw_tg
 Xc5bxp C5BP A2N C5BX C5BXB VDD VSS sw_tg
 Xc5bxn C5BN A2P C5BX C5BXB VDD VSS sw_tg
 
-* estimated wire loads
+* estimated wire loads outside the drawn array, whose plates come with its extraction
 XWs1p S1P VSS cparasitic c=15f
 XWs1n S1N VSS cparasitic c=15f
 XWs2p S2P VSS cparasitic c=15f
@@ -90,18 +90,6 @@ XWa1p A1P VSS cparasitic c=30f
 XWa1n A1N VSS cparasitic c=30f
 XWa2p A2P VSS cparasitic c=30f
 XWa2n A2N VSS cparasitic c=30f
-XWc1tp C1TP VSS cparasitic c=5f
-XWc1tn C1TN VSS cparasitic c=5f
-XWc3tp C3TP VSS cparasitic c=5f
-XWc3tn C3TN VSS cparasitic c=5f
-XWc5tp C5TP VSS cparasitic c=5f
-XWc5tn C5TN VSS cparasitic c=5f
-XWc1bp C1BP VSS cparasitic c=10f
-XWc1bn C1BN VSS cparasitic c=10f
-XWc3bp C3BP VSS cparasitic c=10f
-XWc3bn C3BN VSS cparasitic c=10f
-XWc5bp C5BP VSS cparasitic c=10f
-XWc5bn C5BN VSS cparasitic c=10f
 XWvcmi VCMI VSS cparasitic c=40f
 
 .ends network
