@@ -71,3 +71,16 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+
+# each block's shortest bench at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := bias_start switch_ron ota_stab ota_settle stage_offset pre_stab cmp_offset
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/caudal-cycle-crossings.toml $$bench --corner $$corner --samples 0 \
+	    > build/crossings/$$bench.$$corner.txt 2>&1; \
+	  grep -E "^$$bench|^row" build/crossings/$$bench.$$corner.txt; \
+	done; done
