@@ -58,3 +58,13 @@ build/rtl/seq_reset.vvp: rtl/caudal_seq.sv benches/seq_reset.sv
 
 # sequencer layout through the stock flow
 include flow/flow.mk
+
+# OTA layout: Magic draws it, then EXTBlock goes over the rppd resistors
+.PHONY: layout
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl < /dev/null > build/gds/ota.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@

@@ -404,34 +404,3 @@ C {sg13g2_pr/rppd.sym} 1200 3860 0 0 {name=R5 w=0.5e-6 l=136u model=rppd body=VS
 C {devices/lab_pin.sym} 1200 3830 0 1 {name=l253 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1200 3890 0 1 {name=l254 sig_type=std_logic lab=SB2}
 T {70k} 1220 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 4080 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 4050 0 1 {name=l255 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 0 4110 0 1 {name=l256 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 4080 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 200 4050 0 1 {name=l257 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 200 4110 0 1 {name=l258 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 4080 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 400 4050 0 1 {name=l259 sig_type=std_logic lab=FP}
-C {devices/lab_pin.sym} 400 4110 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 4080 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 4050 0 1 {name=l261 sig_type=std_logic lab=FN}
-C {devices/lab_pin.sym} 600 4110 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 4080 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 4050 0 1 {name=l263 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 800 4110 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 4080 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 4050 0 1 {name=l265 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1000 4110 0 1 {name=l266 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 4080 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 4050 0 1 {name=l267 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 1200 4110 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 4080 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 4050 0 1 {name=l269 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 1400 4110 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 4080 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 4050 0 1 {name=l271 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1600 4110 0 1 {name=l272 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 4080 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 4050 0 1 {name=l273 sig_type=std_logic lab=CMF}
-C {devices/lab_pin.sym} 1800 4110 0 1 {name=l274 sig_type=std_logic lab=VSS}
-T {wire estimates} 0 4130 0 0 0.2 0.2 {}
