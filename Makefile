@@ -1,5 +1,6 @@
 # caudal-cycle build: netlists of the leaf cells, the sequencer for d_cosim
 
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -61,6 +62,7 @@ include flow/flow.mk
 
 # OTA layout: Magic draws it, then EXTBlock goes over the rppd resistors
 .PHONY: layout
+all: layout
 layout: build/gds/ota.gds
 
 build/gds/ota.gds: layout/ota.tcl layout/extblock.py
@@ -68,3 +70,8 @@ build/gds/ota.gds: layout/ota.tcl layout/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ota.tcl < /dev/null > build/gds/ota.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# picture of the drawn OTA for the documentation (committed)
+.PHONY: ota-png
+ota-png: build/gds/ota.gds
+	$(PYTHON_EXE) doc/ota_png.py $< doc/ota.png

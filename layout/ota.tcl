@@ -98,11 +98,14 @@ set resistor_rows {
 set ports {VDD VSS INP INN OUTP OUTN VCM IB}
 set labels {CMF}
 
+# spines of the P half on the left, of the N half on the right, so the two halves are wired alike
+set left_nets {INP FP XP GP HP OUTP DP EP SP TP FQP SA1 SA2 VDD VBP CMF VCM IB RP VCP Z1 W1}
+
 # geometry (um)
 set unit_gap 0.6
 set track_pitch 0.7
 set track_width 0.3
-set spine_pitch 0.8
+set spine_pitch 1.0
 set tap_height 1.0
 
 proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
@@ -201,12 +204,14 @@ proc pitch {l} { return [expr {$l + 0.38}] }
 proc unit_width {l nf} { return [expr {$nf * [pitch $l] + 0.3}] }
 
 set row_width 0
+set row_widths {}
 foreach units $row_units {
     set width [expr {-$unit_gap}]
     foreach unit $units {
         lassign $unit name type wf l nf nets
         set width [expr {$width + [unit_width $l $nf] + $unit_gap}]
     }
+    lappend row_widths $width
     if {$width > $row_width} { set row_width $width }
 }
 set resistor_half 0
@@ -269,7 +274,7 @@ set y [open_channel 0 $resistor_top]
 
 set nwells {}
 set row_index 0
-foreach {kind items} $rows units $row_units {
+foreach {kind items} $rows units $row_units width $row_widths {
     incr row_index
     set channel $row_index
     set rail [expr {$kind eq "n" ? "VSS" : "VDD"}]
@@ -277,8 +282,8 @@ foreach {kind items} $rows units $row_units {
 
     # substrate or well tap along the bottom
     set tap_y [expr {$y + $tap_height / 2.0}]
-    set left [expr {-$row_width / 2.0 - 1.5}]
-    set right [expr {$row_width / 2.0 + 1.5}]
+    set left [expr {-$width / 2.0 - 1.5}]
+    set right [expr {$width / 2.0 + 1.5}]
     set diffusion [expr {$kind eq "n" ? "psd" : "nsd"}]
     set contact [expr {$kind eq "n" ? "psc" : "nsc"}]
     rect $diffusion [expr {$left - 0.5}] $y [expr {$right + 0.5}] [expr {$y + $tap_height}]
@@ -291,13 +296,13 @@ foreach {kind items} $rows units $row_units {
     set bottom [expr {$y + $tap_height + 0.6}]
 
     # units left to right, bottoms aligned
-    set x [expr {-$row_width / 2.0}]
+    set x [expr {-$width / 2.0}]
     set top $bottom
     foreach unit $units {
         lassign $unit name type wf l nf nets
         lassign $nets drain gate source
-        set width [unit_width $l $nf]
-        set xc [expr {$x + $width / 2.0}]
+        set span [unit_width $l $nf]
+        set xc [expr {$x + $span / 2.0}]
         set yc [expr {$bottom + $wf / 2.0}]
         set def [defname $kind $wf $l $nf]
         make_def $def $generator [list w $wf l $l nf $nf guard 0 conn_gates 1 botc 0 viagate 0]
@@ -337,7 +342,7 @@ foreach {kind items} $rows units $row_units {
         tap $channel $gate $xg $gate_y
         set top [expr {max($top, $gate_y + 0.25)}]
 
-        set x [expr {$x + $width + $unit_gap}]
+        set x [expr {$x + $span + $unit_gap}]
     }
 
     if {$kind eq "p"} {
@@ -358,8 +363,13 @@ foreach net [lsort [dict keys $net_channels]] {
     if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} { lappend spine_nets $net }
 }
 set spine_x0 [expr {$half_width + 1.0}]
+set spines(left) 0
+set spines(right) 0
 foreach net $spine_nets {
-    set spine_x($net) [expr {$spine_x0 + [lsearch $spine_nets $net] * $spine_pitch}]
+    set side [expr {$net in $left_nets ? "left" : "right"}]
+    set offset [expr {$spine_x0 + $spines($side) * $spine_pitch}]
+    set spine_x($net) [expr {$side eq "left" ? -$offset : $offset}]
+    incr spines($side)
 }
 
 proc track_y {channel net} {
@@ -379,12 +389,13 @@ dict for {channel nets} $taps {
     dict for {net xs} $nets {
         set yt [track_y $channel $net]
         set xs [lsort -real $xs]
+        if {[info exists spine_x($net)]} {
+            lappend xs $spine_x($net)
+            set xs [lsort -real $xs]
+            via_stack $spine_x($net) $yt 3 5
+        }
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
-        if {[info exists spine_x($net)]} {
-            set x2 $spine_x($net)
-            via_stack $x2 $yt 3 5
-        }
         set x2 [expr {max($x2, $x1 + 0.5)}]
         rect m3 [expr {$x1 - 0.2}] [expr {$yt - $track_width / 2.0}] [expr {$x2 + 0.2}] [expr {$yt + $track_width / 2.0}]
         lappend track_span($net) $yt
@@ -421,7 +432,7 @@ foreach net [concat $ports $labels] {
 }
 
 select top cell
-puts "ota: [format %.1f [expr {2 * $half_width + [llength $spine_nets] * $spine_pitch}]] um wide, [format %.1f $cell_top] um high"
+puts "ota: [format %.1f [expr {2 * $half_width + ($spines(left) + $spines(right)) * $spine_pitch}]] um wide, [format %.1f $cell_top] um high"
 
 file mkdir build/gds
 gds write build/gds/ota.gds

@@ -1,0 +1,18 @@
+# Generates doc/ota.png from build/gds/ota.gds (make ota-png).
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options(png, 1200, 1100, 0, 0, 0, view.box(), False)
