@@ -115,7 +115,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Cuts are painted last, because Magic replaces a contact with the metal painted over it.
+# via cuts, painted once all metal is down
 set cuts {}
 proc cut {layer x y} {
     lappend ::cuts [list $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
@@ -167,7 +167,7 @@ foreach {name type w l ng nets} $devices {
 }
 
 # expand the rows into units: device, kind, finger width, l, fingers, nets
-proc units_of {kind items} {
+proc units_of {items} {
     global device
     set units {}
     foreach item $items {
@@ -191,7 +191,7 @@ proc units_of {kind items} {
 set drawn {}
 set row_units {}
 foreach {kind items} $rows {
-    lappend row_units [units_of $kind $items]
+    lappend row_units [units_of $items]
 }
 foreach {name type w l ng nets} $devices {
     if {![dict exists $drawn $name] || [dict get $drawn $name] != $ng} {
