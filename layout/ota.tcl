@@ -256,7 +256,7 @@ foreach row $resistor_rows {
 }
 set resistor_top [expr {$y - 2.5 + 1.0}]
 
-# channel heights depend on the nets of the row below, so rows are placed in one pass
+# a channel is opened once the row below it has listed its nets
 proc channel_nets {channel} {
     global taps
     if {![dict exists $taps $channel]} { return {} }
