@@ -1,5 +1,6 @@
 # caudal-cycle build: netlists of the leaf cells, the sequencer for d_cosim
 
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -63,7 +64,7 @@ include flow/flow.mk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
-layout: build/gds/caparray.gds
+layout: build/gds/caparray.gds build/gds/ota.gds
 all: layout
 
 build/gds/%.gds: layout/%.tcl
@@ -71,6 +72,26 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || { tail -20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
+
+# Magic writes the rppd resistors of the OTA without EXTBlock, which is added afterwards
+build/gds/ota.gds: layout/ota.tcl layout/extblock.py
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/gds/ota.log 2>&1 || { tail -20 build/gds/ota.log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/ota.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic extracts every finger as a device of its own; merged, the OTA simulates about four times faster
+layout: build/extracted/ota_merged.spice
+build/extracted/ota_merged.spice: build/gds/ota.gds build/xschem/ota.spice scripts/merge_fingers.tcl
+	signoff extract layout/extract.toml ota
+	tclsh scripts/merge_fingers.tcl build/extracted/ota.spice $@
+
+# pictures of the drawn cells for the documentation (committed)
+.PHONY: pictures
+pictures: build/gds/ota.gds build/gds/caparray.gds
+	$(PYTHON_EXE) doc/ota_png.py build/gds/ota.gds doc/ota.png
+	$(PYTHON_EXE) doc/caparray_png.py
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs

@@ -165,7 +165,7 @@ foreach s $copies
   alter @vip_{$s}[acmag] = 1
   alter @vin_{$s}[acmag] = 1
 end
-ac dec 20 100 10g
+ac dec 20 0.01 10g
 foreach s $copies
   let vx1_{$s} = (v(gp_{$s}) - v(gn_{$s})) / 2
   let ip1_{$s} = (i(vip_{$s}) - i(vin_{$s})) / 2
@@ -178,7 +178,7 @@ foreach s $copies
   alter @iip_{$s}[acmag] = 1
   alter @iin_{$s}[acmag] = 1
 end
-ac dec 20 100 10g
+ac dec 20 0.01 10g
 foreach s $copies
   let vx2_{$s} = (v(gp_{$s}) - v(gn_{$s})) / 2
   let ip2_{$s} = (i(vip_{$s}) - i(vin_{$s})) / 2
@@ -195,14 +195,14 @@ foreach s a b c
   alter @icp_{$s}[acmag] = 1
   alter @icn_{$s}[acmag] = 1
 end
-ac dec 20 100 10g
+ac dec 20 0.01 10g
 foreach s a b c
   let zcl_{$s} = (v(outp_{$s}) + v(outn_{$s})) / 2
 end
 foreach s a b c
   alter @ccmf_{$s}[capacitance] = 1
 end
-ac dec 20 100 10g
+ac dec 20 0.01 10g
 foreach s a b c
   let loop_cm_{$s} = (v(outp_{$s}) + v(outn_{$s})) / 2 / ac3.zcl_{$s} - 1
 end
@@ -238,7 +238,8 @@ foreach name loop_dm_a loop_dm_b loop_dm_c loop_dm_z loop_cm_a loop_cm_b loop_cm
   let fu_{$name} = fu / 1e6
 end
 
-* low-frequency loop gain of the transfer loop at 0 and +-0.25 V per side
+* DC loop gain of the transfer loop at 0 and +-0.25 V per side; the dominant pole of the
+* boosted OTA sits below 100 Hz, so the sweep starts at 0.01 Hz
 foreach s a b c
   let loop_gain_db = 20 * log10(mag(loop_dm_{$s}[0]))
   print loop_gain_db
