@@ -105,3 +105,10 @@ crossings: all
 	    > build/crossings/$$bench.$$corner.txt 2>&1; \
 	  grep -E "^$$bench|^row" build/crossings/$$bench.$$corner.txt; \
 	done; done
+
+# the whole converter at ss over 5 mismatch samples (outside CI)
+.PHONY: mismatch
+mismatch: all
+	@mkdir -p build
+	signoff sim signoff/mismatch/caudal-cycle-mismatch.toml adc --corner ss --samples 5 -j 4 \
+	  --out build/mismatch > build/mismatch.txt 2>&1; status=$$?; cat build/mismatch.txt; exit $$status

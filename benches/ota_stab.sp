@@ -219,12 +219,21 @@ foreach name loop_dm_a loop_dm_b loop_dm_c loop_dm_z loop_cm_a loop_cm_b loop_cm
   let pm = -1
   let fu = 0
   let crossings = 0
-  if mt[0] > 1 & real(tl[0]) > 0
-    let k = 1
+
+  * Below 100 Hz the bench's DC inductors close the loop instead of the capacitors, so margins are
+  * read from 100 Hz up.
+  let k0 = 0
+  while real(frequency[k0]) < 100
+    let k0 = k0 + 1
+  end
+  if mt[k0] > 1 & real(tl[k0]) > 0
+    let k = k0 + 1
     while k < n
       if (mt[k-1] - 1) * (mt[k] - 1) <= 0 & mt[k-1] <> mt[k]
         let frac = (mt[k-1] - 1) / (mt[k-1] - mt[k])
         let margin = 180 + ph[k-1] + frac * (ph[k] - ph[k-1])
+        * the phase is unwrapped from 0.01 Hz and may arrive a turn away
+        let margin = margin - 360 * floor((margin + 180) / 360)
         if crossings = 0 | margin < pm
           let pm = margin
           let fu = real(frequency[k-1] + frac * (frequency[k] - frequency[k-1]))
@@ -238,11 +247,11 @@ foreach name loop_dm_a loop_dm_b loop_dm_c loop_dm_z loop_cm_a loop_cm_b loop_cm
   let fu_{$name} = fu / 1e6
 end
 
-* DC loop gain of the transfer loop at 0 and +-0.25 V per side; the dominant pole of the
-* boosted OTA sits below 100 Hz, so the sweep starts at 0.01 Hz
+* OTA DC gain at 0 and +-0.25 V per side. At 0.01 Hz the DC inductor ties the gate to the output,
+* so the loop gain there is the OTA's own gain.
 foreach s a b c
-  let loop_gain_db = 20 * log10(mag(loop_dm_{$s}[0]))
-  print loop_gain_db
+  let dc_gain_db = 20 * log10(mag(loop_dm_{$s}[0]))
+  print dc_gain_db
 end
 
 let pm_dm_deg = pm_loop_dm_a

@@ -78,6 +78,43 @@ DC gain at ss missed
    At ss, 105 C the gain is 69.8 dB at mid swing and 63.7 dB at +-0.25 V per
    side, against the 75 dB and 66 dB budget, because the current sources need
    0.17 V there against the 0.14 V they are given. Not fixed in the first cut.
+   With the bias cell feeding the bench, ``ota_stab`` now reads a DC loop gain
+   of 70.6 dB at mid swing and 63.7 dB at +-0.25 V per side at ss (schematic),
+   which is about 77.5 dB and 70.5 dB of OTA gain with a feedback factor of
+   0.45.
+
+Settling at ss_cold missed once the bias cell fed the bench
+   With 10 uA from an ideal source ``ota_settle`` gave 104.3 ns at ss_cold. The
+   bias cell gives only 6.38 uA there, and the step then slewed for 45 ns,
+   overshot by 22 mV while the boosters recovered, and settled in 121.6 ns.
+   Half of R1 is now rsil, whose +3100 ppm/K lifts the cold current to
+   7.14 uA (tt 10.2 uA, ss 9.3 uA, ff 11.0 uA) and flattens VCMI to 0.30 to
+   0.32 V. ``ota_settle`` at ss_cold is now 86 ns on the schematic and 98 ns
+   on the extracted OTA.
+
+Output common mode low at ss_cold
+   With the bias cell, ``ota_stab`` reads -17 mV of common-mode error at mid
+   swing and -26 mV with the outputs at +-0.25 V per side at ss_cold. At
+   -40 C the NMOS sense devices need about 0.5 V of gate-source voltage, so
+   even at VCM the split tails sit near triode, and an output at 0.30 V turns
+   its sense device off. No sizing of the same pairs covers 0.30 to 0.80 V at
+   1.08 V, so the sense has to move to a capacitive divider reset with C2 and
+   C4. That changes the cell's ports and the phase table's use of the resets,
+   so it waits for its review. ``ota_cm_err`` stays in ``signoff/pending``.
+
+Extracted OTA four times slower than its schematic
+   Magic extracts every finger as a device of its own, so the OTA became 268
+   devices instead of 60 and ``ota_settle`` took 6 CPU minutes at ss_cold.
+   ``scripts/merge_fingers.tcl`` merges fingers with the same nets, gate and
+   length into one device with the summed width and junctions, which brings it
+   to 64 devices and 2 CPU minutes. ``ota_stab`` at tt gave the same margins
+   within 0.7 degrees and the same common-mode error on both netlists.
+
+Loop gain at 100 Hz read 15 dB low on the extracted OTA
+   The boosted OTA's dominant pole lies below 100 Hz, and the extracted
+   netlist moves it further down, so the first point of the sweep was no
+   longer DC (53.5 dB against 68.4 dB on the schematic at tt). Both read
+   77.1 dB at 0.01 Hz. ``ota_stab`` now sweeps from 0.01 Hz.
 
 Comparator
 ----------
@@ -109,6 +146,20 @@ Latch following its stored state
 
 Decision of the wrong polarity
    The preamp inverts, so the latch's plus input now takes the preamp's OUTN.
+
+Offset after auto-zero read 0.5 mV in a first stage bench
+   The first ``stage_offset`` deck opened the auto-zero and went straight into
+   the transfer, so C2 still held the stored offset and carried it to the
+   output. The deck now follows the phase table: auto-zero in cycle 0, C2 reset
+   with both summing nodes and both outputs shorted in cycle 1 and the first
+   half of cycle 2, then the transfer. The offset fell from 0.5 mV rms to
+   17 uV rms at ss.
+
+Comparator offset bench too slow with its history
+   Following every test step with a full-scale residue of each sign doubles
+   the decisions and runs the deck twice. With 13 steps of 0.1 mV a run took
+   97 s at ss, so the search now takes 9 steps of 0.125 mV over +-0.5 mV
+   (77 s at ss_cold, schematic).
 
 Bench artefacts in pre_stab
    With floating gates the CM loop's operating point depended on switch
