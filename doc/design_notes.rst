@@ -261,3 +261,77 @@ Unknown-output check that always fired
    Icarus 13 reported ``$isunknown`` true for the concatenated outputs while
    every bit printed as 0 or 1. The checks now use the reduction
    ``^{...} === 1'bx``.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once where the
+specification's ranges cross outside the locked corners: slow and cold
+(ss_cold), fast and hot at low supply (ff_hot_low: ff, 105 C, 1.08 V), and
+passives against transistors (ss_bcs: ss transistors with bcs resistors and
+capacitors, -40 C, 1.08 V; ff_wcs: ff transistors with wcs ones, 105 C,
+1.32 V). The figures below are from that target on commit 78ad514, with
+``ota_stab`` rerun at ss_cold, ff_hot_low and ss_bcs after its margins were
+read from 100 Hz up. The OTA is the extracted layout, the bias cell and the
+preamp are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``bias_start``, bias current (uA) and VCMI (V)
+     - 7.14, 0.315
+     - 13.1, 0.262
+     - 9.18, 0.250
+     - 10.9, 0.355
+   * - ``switch_ron``, bottom-plate gate Ron times 2 pF (ns)
+     - 8.28
+     - 0.26
+     - 8.28
+     - 0.13
+   * - ``ota_stab``, worst transfer, auto-zero and CM margin (deg)
+     - 101.0, 94.3, 102.9
+     - 84.3, 94.3, 100.2
+     - 98.7, 86.8, 101.9
+     - 85.8, 93.9, 101.1
+   * - ``ota_stab``, OTA DC gain at mid swing and at +-0.25 V (dB)
+     - 79.6, 78.0
+     - 70.7, 51.9
+     - 78.7, 77.1
+     - 75.2, 73.3
+   * - ``ota_stab``, worst output common-mode error (mV)
+     - -26.1
+     - +23.7
+     - -29.0
+     - +34.8
+   * - ``ota_settle`` (ns)
+     - 106.5
+     - 52.9
+     - 84.6
+     - 67.9
+   * - ``stage_offset``, no mismatch (uV)
+     - 0.8
+     - 1.1
+     - 1.5
+     - 0.9
+   * - ``pre_stab``, auto-zero and worst CM margin (deg)
+     - 112.1, 62.6
+     - 85.9, 62.2
+     - 103.5, 60.6
+     - 85.3, 61.2
+   * - ``cmp_offset``, no mismatch, both signs (mV)
+     - -0.06
+     - -0.06
+     - -0.06
+     - -0.06
+
+Every block still works at every crossing. Two OTA figures miss there. The
+output common-mode error is outside the +-20 mV of ``ota_cm_err`` at all four,
+which is the same open fault as at ss_cold. At ff_hot_low the OTA's gain falls
+to 51.9 dB with the outputs at +-0.25 V per side, because at 105 C and 1.08 V
+the output stack leaves the low-side NMOS cascode out of saturation. Both stand
+in ``signoff/pending`` under ``crossings_ota``.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below comes with the case that
-showed it. A second reading of the plan added the three cases at the end of the
-table. Each line says how the design answers it and which bench, row or test
-covers it now.
+showed it. A second reading of the plan added cases 11 to 13, and a review of
+the first cut on transistors added cases 14 to 23. Each line says how the design
+answers it and which bench, row or test covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,50 @@ covers it now.
        with the supply up, and ramps the supply over 10 ms.
      - ``bias_start``; the planted fault ``dead_startup`` fails only through
        the forced case.
+   * - 17
+     - ``ota_settle``, ``ota_stab`` and ``cmp_offset`` took 10 uA from an ideal
+       source and VCMI from an ideal 0.3 V, while the bias cell gives 6.38 uA
+       at ss_cold. Fed from the bias cell, ``ota_settle`` at ss_cold took
+       121.6 ns against 120 ns.
+     - misses ``ota_settle`` at ss_cold
+     - Every block bench takes IB and VCMI from the bias cell, whose other
+       outputs are loaded by OTA2 and the preamp in their auto-zero connection
+       (``benches/bias_feed.spice``). Half of R1 is now rsil, which lifts the
+       cold current to 7.14 uA: 86 ns on the schematic and 98 ns on the
+       extracted OTA at ss_cold.
+     - ``ota_settle`` (both configurations), ``ota_stab``, ``pre_stab``,
+       ``cmp_offset``, ``stage_offset``.
+   * - 18
+     - ``cmp_offset`` stepped a quiet staircase, so its offset never included
+       the recovery from a saturating decision that precedes most decisions in
+       the converter.
+     - offset under-read
+     - Every test step follows a full-scale residue, and the deck runs once
+       with positive and once with negative full-scale residues. Both
+       thresholds are printed, and the worst is judged.
+     - ``cmp_offset`` over 40 samples at ss and ss_cold.
+   * - 19
+     - The specification names plain folded cascodes, and the first cut
+       boosts both cascodes.
+     - departs from the specification's wording
+     - The boosters stay. OTA DC gain in dB at mid swing and at +-0.25 V per
+       side (``ota_stab``, schematic, bias cell): boosted tt 77.1 and 75.7,
+       ss 70.6 and 63.7, ss_cold 79.6 and 78.0, ff 81.4 and 80.6; with the
+       boosters' outputs held (plain) tt 53.7 and 52.5, ss 48.3 and 42.7,
+       ss_cold 55.0 and 53.6, ff 57.3 and 56.6. Plain, the gain change over
+       the swing alone would cost more than the linearity budget. The boosted
+       OTA still misses the plan's 75 and 66 dB at ss.
+     - ``ota_stab`` prints ``dc_gain_db``; ``model_inl`` once the model exists.
+   * - 21
+     - With an output at 0.30 V the CMFB sense device leaves its degenerated
+       source below what its tail needs, so the low side stops sensing and the
+       common mode drops.
+     - margin at ss_cold, and linearity through the low gain at the low side
+     - ``ota_stab`` prints the output common-mode error with the outputs held
+       at 0 and +-0.25 V per side, held within +-20 mV by the project's row
+       ``ota_cm_err``. It reads -17 mV at mid swing and -26 mV at +-0.25 V at
+       ss_cold, and +23 mV at ff, 105 C, 1.08 V. No sizing of the NMOS pairs
+       covers 0.30 to 0.80 V at 1.08 V. The fix is a sense through a
+       capacitive divider reset with C2 and C4, which changes the phase
+       table's use of the resets and waits for its review.
+     - ``ota_cm_err``, open in ``signoff/pending``.
