@@ -332,6 +332,7 @@ preamp are schematics.
 Every block still works at every crossing. Two OTA figures miss there. The
 output common-mode error is outside the +-20 mV of ``ota_cm_err`` at all four,
 which is the same open fault as at ss_cold. At ff_hot_low the OTA's gain falls
-to 51.9 dB with the outputs at +-0.25 V per side, because at 105 C and 1.08 V
-the output stack leaves the low-side NMOS cascode out of saturation. Both stand
-in ``signoff/pending`` under ``crossings_ota``.
+to 51.9 dB with the outputs at +-0.25 V per side. Its cause was not analysed
+yet; the output stack's headroom at 105 C and 1.08 V, with the common mode
+23 mV high, is the first place to look. Both stand in ``signoff/pending`` under
+``crossings_ota``.
