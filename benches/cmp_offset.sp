@@ -14,7 +14,7 @@
 Vvdd vdd 0 {vdd}
 Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
-Xbias vdd 0 vcm ib vcmi bias_pre
+Xbias vdd 0 vcm ib vcmi bias_pre_lean
 
 * residue: the full-scale pulse in the first decision of every four cycles, the staircase under it
 Vin_cm in_cm 0 {vcm}

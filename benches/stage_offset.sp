@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vcm_src vcm_s 0 {vcm}
 rcm_ota vcm_s vcmo 50
 rcm_ref vcm_s vcmr 50
-xbias vdd 0 vcmo ib vcmi bias_ota
+xbias vdd 0 vcmo ib vcmi bias_ota_lean
 
 * zero input: both bottom plates sample VCM from a source of their own
 vin_src vin_s 0 {vcm}

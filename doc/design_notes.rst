@@ -159,7 +159,12 @@ Comparator offset bench too slow with its history
    Following every test step with a full-scale residue of each sign doubles
    the decisions and runs the deck twice. With 13 steps of 0.1 mV a run took
    97 s at ss, so the search now takes 9 steps of 0.125 mV over +-0.5 mV
-   (77 s at ss_cold, schematic).
+   (77 s at ss_cold, schematic). With the drawn OTA, the two amplifiers that
+   load the bias cell's other outputs took the run to 107 s, 143 CPU minutes
+   for the 80 runs of CI. Those outputs share only the PG gate with the
+   preamp's branch, so the two mismatch benches (``cmp_offset`` and
+   ``stage_offset``) load them with a diode each instead. The offset and the
+   preamp current stayed the same to four digits, and a run takes 22 s.
 
 Bench artefacts in pre_stab
    With floating gates the CM loop's operating point depended on switch
@@ -197,10 +202,11 @@ Operating point of the whole converter
    outputs are low, every switch is open and the gates behind CO1 and CO2
    float. Source stepping ran for minutes. Starting with ``uic`` instead left
    the amplifiers far from their operating point after 0.9 us, and the run
-   stopped there with a time step too small. The ``adc`` bench now holds the
+   stopped there with a time step too small. The ``adc`` bench holds the
    phi2 enables of auto-zero and of the C1 and C3 plate resets high for the
    first 30 ns through a bench-only OR with a power-on pulse, so the operating
-   point has no floating node and converges.
+   point has no floating node and converges at tt and ss. CI still runs this
+   start, because the ramped start below takes about an hour of CPU a run.
 
 Sequencer counting two edges for one
    After the plate fix, codes came out 0 and the second DONE came two cycles
@@ -209,16 +215,48 @@ Sequencer counting two edges for one
    clocked the sequencer twice whenever a time point fell inside the band. The
    bridges now have one threshold at half the supply.
 
-Operating point at ss_cold and ff
-   With the power-on enables the operating point converges at tt and ss (by
-   the transient fallback), but at ss_cold and ff gmin and source stepping end
-   in nan and the fallback stops, so no conversion runs there. Three variants
-   were tried at ss_cold on the operating point alone: rshunt of 1 TOhm, 200
-   gmin and source steps, and rshunt of 10 GOhm with gmin of 1e-11. None had
-   converged after 2.5 CPU minutes. A start with ``uic`` ran 0.6 us at ss_cold
-   without trouble, but from zero the amplifiers take longer than the bench's
-   auto-zero to settle. Not fixed in the first cut; the first ss_cold conversion
-   could therefore not be timed.
+Start of the whole converter at ss_cold and ff
+   Every operating point failed at the cold corners, and so did ``optran``
+   at ff ("Transient op failed, timestep too small"). Even the phase
+   generator alone has no operating point at ss_cold (gmin and source
+   stepping fail, trouble with node CLK), so the kit's standard cells at
+   -40 C are enough to stop it. The ``adc_ramp`` bench starts from 0 V with
+   ``uic``: the supply ramps in 100 ns, the sequencer is held in reset (so the
+   auto-zero, SCM and C5 reset groups are closed in both halves) and the clock
+   stays low until 1.5 us, when the bias and the amplifiers have started.
+   The first ss_cold conversion (+0.0034 V) gave 515, exact, in 3409 CPU
+   seconds, and ff (-0.4634 V) gave 37, exact, in 3581. These runs used the
+   schematics of every cell and the bias cell as it was before half of R1
+   moved to rsil; they were not repeated on the drawn cells.
+
+Time step too small during start-up
+   At reltol 1e-3 the ramped start stopped with "timestep too small, cause
+   unrecorded" at 46 ns at ss_cold (during the ramp), at 956 ns at tt (the OTA
+   boosters still moving) and on the first falling clock edge at ff
+   (234.8 ns). At ff the stop stayed at the same instant with a 1 ns or 3 ns
+   maximum step, rshunt of 1 TOhm, ``method=trap``, ``itl4=1000``, a looser
+   vntol and abstol, and with the phase inputs of the sequencer's bridges
+   tied to ground, so neither the bridges nor a floating node cause it. A
+   1 us ramp moved it to the bias node VG. Holding the clock low during the
+   start did not help at reltol 1e-3 (stops at 45 ns, 32 ns and 956 ns at
+   ss_cold, ff and tt). Reltol 1e-4 with trtol 7 passes at every corner, while
+   reltol 1e-4 with trtol 70 stopped at ff again (and with trtol 20 on the
+   first clock edge, node VREFN), so the product of the two
+   sets it: the time step control accepts a point on a fast edge from which
+   Newton cannot continue. ``option reltol=...`` between ``stop`` and
+   ``resume`` does not reach the running analysis (the counts were
+   identical), so the deck cannot loosen the tolerance once the start is over.
+
+Stops on a clock edge at tt
+   Two unseen DC inputs at tt stopped with "timestep too small" on a CLK edge
+   (16.75 and 35.25 periods) in the first bench, at reltol 1e-3. The same
+   stop came at ff on the first falling CLK edge after the ramped start, and
+   it stayed there with the phase inputs of the bridges into d_cosim tied to
+   ground, so the single-threshold bridges are not its cause. d_cosim only
+   advances Icarus once a time point has been accepted, so a rejected point
+   does not clock the sequencer either. The stop goes with reltol 1e-4 (see
+   the start-up note). ``make sweep`` converts 19 DC inputs and both test
+   modes at tt and ss_cold to cover it.
 
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
@@ -231,6 +269,42 @@ Whole conversion too slow
    would not fit a 2-core machine. 666 transistors are simulated, and the
    phase generator and the drivers are half of them, so they are the first
    place to thin.
+
+   The core now has 710 transistors, 288 of them in the sized drivers. With
+   the ramped start, the real hold and reltol 1e-4, one run of the
+   ``adc_ramp`` bench at ss (+0.4575 V, code 980) took 3310 CPU seconds: 80,505
+   time points, 29 % of them rejected, 3.85 Newton iterations a point, 88 % of
+   the time in device load and 8 % in factor and solve. At tt, ss_cold and ff
+   the runs took 3357, 3409 and 3581 CPU seconds. Between clock edges
+   the step is the 10 ns maximum. Every clock edge costs about 270 time points
+   in the 10 ns after it, while the phase generator, about 50 cells deep from
+   CLK to the second feedback, switches. The phase generator alone (106
+   transistors) takes about 390 time points an edge at reltol 1e-4, and
+   halving its gap chains saved only 12 % of them.
+
+Auto-zero and SCM opened in every gap
+   Both groups are enabled in both halves during reset, the hold and cycle 0,
+   and the a22oi driver opened them for the non-overlap gap at every phase
+   change. Their drivers now add the product E1 E2 (``sg13g2_and2_1`` into
+   ``sg13g2_a221oi_1``), which covers the gap, while the final opening still
+   follows the phase because the sequencer clears E1 when phi2 starts. The
+   resets that stay enabled across a phase change still open in the gap and
+   close again for at least a half-cycle (156 ns), against a worst Ron C of
+   8.3 ns (``switch_tg_rc``, ss_cold).
+
+Drivers of one size for every load
+   The AZ gate nets carry about 0.45 pF and were driven from the a22oi_1 output
+   directly on the PMOS side. Each group now has a driver for its load: the
+   top-plate pairs, the preamp reset and the latch clock keep a22oi_1 and an
+   inverter, the bottom-plate pairs buffer the a22oi output through inv_2
+   (NMOS side) and inv_4 (PMOS side), the resets and CON through two inv_2,
+   and AZ through inv_4 and inv_8. Both adc benches print the worst margin
+   by which each top-plate group is open before the group after it starts to
+   open (gate nets at half the supply), held at 0 or more by the project's
+   row ``open_order``. The worst figures are 0.093 ns at tt, 0.163 ns at ss,
+   0.142 ns at ss_cold and 0.056 ns at ff, AZ before SCM at tt and ff. The
+   early and late phases are still only one ``sg13g2_dlygate4sd1_1`` and one
+   ``sg13g2_buf_4`` apart, so this margin is thin at ff.
 
 Sequencer
 ---------

@@ -122,6 +122,46 @@ answers it and which bench, row or test covers it now.
        with the supply up, and ramps the supply over 10 ms.
      - ``bias_start``; the planted fault ``dead_startup`` fails only through
        the forced case.
+   * - 14
+     - Two DC inputs at tt that no row names stopped with "timestep too
+       small" exactly on a CLK edge (16.75 and 35.25 clock periods) and printed
+       no code.
+     - no code for some inputs
+     - The stop is the time-step control at reltol 1e-3, not the bridges: the
+       same stop at ff stayed at the same instant with the bridges' phase
+       inputs tied to ground, and d_cosim only advances Icarus after a point
+       is accepted. The ramped-start bench ``adc_ramp`` runs at reltol 1e-4,
+       where it does not occur. The ``adc`` bench of CI keeps reltol 1e-3 for
+       its run time, so the fault can still stop it on an unseen input.
+     - ``make sweep`` on ``adc_ramp``: 19 DC inputs and both test modes at tt
+       and ss_cold. Not run yet (about an hour of CPU a run), listed in
+       ``signoff/pending``.
+   * - 15
+     - The whole converter has no operating point at ss_cold and ff, even the
+       phase generator alone has none at ss_cold, and ``optran`` fails at ff.
+     - no conversion at two corners
+     - ``adc_ramp`` ramps the supply from 0 V with ``uic``, holds the sequencer
+       in reset (auto-zero, SCM and the C5 reset closed) and the clock low
+       until 1.5 us, then releases reset and runs the real 32-cycle hold. One
+       input at each corner converted exactly (schematics, with the bias cell
+       before the rsil change): -0.2065 V to 300 at
+       tt, +0.4575 V to 980 at ss, +0.0034 V to 515 at ss_cold, -0.4634 V to
+       37 at ff.
+     - ``adc_ramp`` outside CI. ``adc_dc``, ``tm_short`` and ``tm_ref`` at
+       ss_cold and ff stay in ``signoff/pending`` until a start that fast
+       enough for CI exists.
+   * - 16
+     - A conversion took 10 to 20 CPU minutes at tt, with 9.6 Newton
+       iterations a point and 26 % of the points rejected.
+     - breaks the CI budget
+     - Not met. Every clock edge costs about 270 time points while the phase
+       generator, about 50 cells deep, switches; between edges the step is the
+       10 ns maximum. At reltol 1e-4 the Newton count fell to 3.85 a point but
+       the points rose to 80,000 to 91,000, and one ``adc_ramp`` run takes
+       3310 to 3581 CPU seconds. Reltol 1e-3, or 1e-4 with trtol 20 or 70,
+       stops the start at ff. A phase generator with fewer serial stages is
+       the next lead.
+     - ``.ci/run`` prints its time; ``adc_cpu_time`` in ``signoff/pending``.
    * - 17
      - ``ota_settle``, ``ota_stab`` and ``cmp_offset`` took 10 uA from an ideal
        source and VCMI from an ideal 0.3 V, while the bias cell gives 6.38 uA
@@ -130,7 +170,8 @@ answers it and which bench, row or test covers it now.
      - misses ``ota_settle`` at ss_cold
      - Every block bench takes IB and VCMI from the bias cell, whose other
        outputs are loaded by OTA2 and the preamp in their auto-zero connection
-       (``benches/bias_feed.spice``). Half of R1 is now rsil, which lifts the
+       (``benches/bias_feed.spice``), or by a diode each in the two mismatch
+       benches, where only the PG gate is shared with the tested branch. Half of R1 is now rsil, which lifts the
        cold current to 7.14 uA: 86 ns on the schematic and 98 ns on the
        extracted OTA at ss_cold.
      - ``ota_settle`` (both configurations), ``ota_stab``, ``pre_stab``,
@@ -156,6 +197,18 @@ answers it and which bench, row or test covers it now.
        the swing alone would cost more than the linearity budget. The boosted
        OTA still misses the plan's 75 and 66 dB at ss.
      - ``ota_stab`` prints ``dc_gain_db``; ``model_inl`` once the model exists.
+   * - 20
+     - ``benches/adc_seq.sv`` forced the reset synchroniser and the state to
+       start a preparatory conversion, which could hide a reset that the
+       sequencer never saw.
+     - a bench that bypasses the reset path
+     - ``adc_ramp`` runs the sequencer from its own reset release and 32-cycle
+       hold through a plain wrapper (``benches/adc_seq_free.sv``). The ``adc``
+       bench of CI keeps the forces for its run time. They bypass the reset
+       synchroniser's release and the hold, which ``seq_tb`` (98 to 99 cycles
+       from release to the first DONE, no DONE before it) and ``seq_reset``
+       cover, and they give case 12 its full-scale start.
+     - ``adc_ramp`` (outside CI), ``seq_tb``, ``seq_reset``.
    * - 21
      - With an output at 0.30 V the CMFB sense device leaves its degenerated
        source below what its tail needs, so the low side stops sensing and the
@@ -169,3 +222,32 @@ answers it and which bench, row or test covers it now.
        capacitive divider reset with C2 and C4, which changes the phase
        table's use of the resets and waits for its review.
      - ``ota_cm_err``, open in ``signoff/pending``.
+   * - 22
+     - Every group had the same driver whatever its load. AZ carries about
+       0.45 pF against 0.12 pF on SCM, so the auto-zero switches could open
+       after SCM and store its injection on CO3; in the tt run the last AZ
+       opening came 1.64 ns after the early phase fell.
+     - offset at ss_cold
+     - Each group's driver is sized to its load: top-plate pairs, the preamp
+       reset and the latch clock keep a22oi_1 and an inverter, bottom-plate
+       pairs buffer through inv_2 and inv_4, resets and CON through two inv_2,
+       and AZ through inv_4 and inv_8. The adc benches print the worst time by
+       which each top-plate group is open before the group after it starts to
+       open (gate nets at half the supply), held at 0 ns or more by the
+       project's row ``open_order``.
+     - ``open_order`` at every corner. ``adc_ramp`` gave 0.093, 0.163, 0.142
+       and 0.056 ns at tt, ss, ss_cold and ff (schematic). The margin is thin
+       because the early and late phases are one ``dlygate4sd1`` and one
+       ``buf_4`` apart.
+   * - 23
+     - Groups enabled in both halves (AZ, SCM, the resets in the hold and
+       cycle 0) are driven by E1 phi1 + E2 phi2 and so opened for the
+       non-overlap gap at every phase change (AZ fell for 0.84 ns at tt).
+     - a stored level disturbed before the final opening
+     - The AZ and SCM drivers add the product E1 E2 (``sg13g2_and2_1`` into
+       ``sg13g2_a221oi_1``), which holds them through the gap; the final
+       opening still follows the phase, because the sequencer clears E1 when
+       phi2 starts. The C2, C4 and C5 resets still open in the gap, then close
+       again for at least 156 ns against a worst Ron C of 8.3 ns
+       (``switch_tg_rc`` at ss_cold).
+     - ``open_order``; ``adc_tt`` and ``adc_dc``.

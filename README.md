@@ -132,9 +132,17 @@ The model rows, the layout of the OTA, and the rows that need them are open;
 ## Use
 
 The tools this project needs are on the machine image: `signoff` (the
-sign-off command), ngspice 45 with d_cosim and Icarus, xschem, Icarus Verilog,
-Yosys with slang, OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 PDK
-in `$PDK_ROOT`. `make` and `tclsh` come from Debian.
+sign-off command), ngspice 45 with d_cosim and Icarus, xschem, Magic, KLayout's
+Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys with slang,
+OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 PDK in `$PDK_ROOT`.
+`make` and `tclsh` come from Debian.
+
+Build the netlists, the sequencer and the drawn cells (`build/gds/`, with the
+OTA's extraction merged finger by finger in `build/extracted/`):
+
+```
+make all
+```
 
 Convert the four DC inputs and both test modes on transistors at typical:
 
@@ -143,7 +151,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). It took 45 to 52 minutes on 8 cores:
+in `signoff/`, then the open items):
 
 ```
 bash .ci/run
@@ -153,6 +161,16 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, the
 list of what is not met or not built yet.
 
+Longer runs stay outside CI, and their results are recorded in
+`doc/design_notes.rst`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/`) |
+| `make mismatch` | the whole converter at ss over 5 mismatch samples, four inputs and both test modes (`signoff/mismatch/`) |
+| `make sweep` | 19 DC inputs, within one LSB on both sides of mid-scale and of the quarter-scale transitions, and both test modes, at tt and ss_cold, on the ramped-start bench `adc_ramp` (`signoff/sweep/`); writes `build/sweep/sweep.csv` |
+| `make pictures` | the PNGs of the drawn cells in `doc/` |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -160,10 +178,10 @@ list of what is not met or not built yet.
 | `xschem/` | leaf cells: ota, preamp, latch, bias, caparray, sw_top, sw_tg |
 | `spice/` | hand SPICE above the leaves: comparator, network, clocks and drivers, adc_core |
 | `rtl/` | the sequencer |
-| `layout/` | Magic scripts of the drawn cells (caparray) |
+| `layout/` | Magic scripts of the drawn cells (ota, caparray) |
 | `benches/` | ngspice decks and SystemVerilog testbenches |
-| `scripts/` | measurement scripts (Tcl) |
+| `scripts/` | measurement and netlist scripts (Tcl) |
 | `flow/` | the sequencer's OpenROAD flow and its timing script |
-| `signoff/` | sign-off configuration, locked limits and the open items |
+| `signoff/` | sign-off configurations, locked limits, the open items, and the outside-CI configurations |
 | `tests/` | own tests, their cases and the planted faults |
-| `doc/` | design review, design notes, the array's picture and its script |
+| `doc/` | design review, design notes, OTA floorplan, pictures of the drawn cells and their scripts |
