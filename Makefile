@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl clean seq-tb seq-reset check test demo
+.PHONY: all netlists rtl clean seq-tb seq-reset check test demo sweep
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -36,11 +36,15 @@ demo: all
 	signoff sim signoff/caudal-cycle.toml adc --corner tt
 
 # sequencer for the d_cosim benches
-rtl: build/rtl/adc_seq.vvp
+rtl: build/rtl/adc_seq.vvp build/rtl/adc_seq_free.vvp
 
 build/rtl/adc_seq.vvp: rtl/caudal_seq.sv benches/adc_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s adc_seq -o $@ $^
+
+build/rtl/adc_seq_free.vvp: rtl/caudal_seq.sv benches/adc_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DRAMPED_START -s adc_seq -o $@ $^
 
 # sequencer testbenches in Icarus
 seq-tb: build/rtl/seq_tb.vvp
@@ -112,3 +116,15 @@ mismatch: all
 	@mkdir -p build
 	signoff sim signoff/mismatch/caudal-cycle-mismatch.toml adc --corner ss --samples 5 -j 4 \
 	  --out build/mismatch > build/mismatch.txt 2>&1; status=$$?; cat build/mismatch.txt; exit $$status
+
+# DC inputs over the range, both sides of mid-scale and of the quarter-scale transitions, and
+# both test modes, on the ramped-start conversion at tt and ss_cold (outside CI)
+SWEEP_CORNERS := tt,ss_cold
+SWEEP_VIN := -0.49,-0.4,-0.35,-0.3,-0.2504,-0.2496,-0.15,-0.1,-0.05,-0.0004,0.0004,0.05,0.1,0.15,0.2496,0.2504,0.35,0.4,0.49
+
+.PHONY: sweep
+sweep: all
+	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/dc --at tm=0 --at vin=$(SWEEP_VIN)
+	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/short --at tm=1 --at vin=0.3
+	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/ref --at tm=2 --at vin=-0.3
+	tclsh scripts/adc_sweep.tcl build/sweep

@@ -1,8 +1,9 @@
-// Sequencer as the adc bench runs it. The run starts at power-up, so in place
-// of the post-reset hold the bench steps through the sample and first transfer
+// Sequencer as the adc benches run it. The adc bench starts at power-up, so in
+// place of the post-reset hold it steps through the sample and first transfer
 // of a conversion in reference mode (A1 and A2 end at full scale) and then
 // jumps to the end of that conversion. The judged conversion therefore
-// auto-zeroes from the same large outputs as in continuous running.
+// auto-zeroes from the same large outputs as in continuous running. Built with
+// RAMPED_START, for adc_ramp, the sequencer runs from its own reset and hold.
 `timescale 1ns / 1ps
 
 module adc_seq (
@@ -19,6 +20,7 @@ module adc_seq (
 
   caudal_seq seq (.*);
 
+`ifndef RAMPED_START
   // Phi1 edges since the reset release. The state is set at the falling edge
   // of phi1, half a cycle away from every register's clock edge.
   int edges = 0;
@@ -38,5 +40,6 @@ module adc_seq (
     // the next phi1 closes the preparatory conversion
     if (edges == 4) seq.cycle = 6'd63;
   end
+`endif
 
 endmodule

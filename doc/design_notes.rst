@@ -306,6 +306,13 @@ Drivers of one size for every load
    early and late phases are still only one ``sg13g2_dlygate4sd1_1`` and one
    ``sg13g2_buf_4`` apart, so this margin is thin at ff.
 
+   With the sized drivers, the ``adc`` bench converted +0.0034 V (ideal 515,
+   0.48 LSB above the 514/515 edge) to 514 at tt and at ss, where the first
+   drivers gave 515 at ss on the same drawn cells (``signoff sim ... adc
+   --at vin=0.0034``, one run each). Both are within the 2 LSB of the rows.
+   The shift is worth about 0.5 mV at the input and was not traced yet; the
+   injection of the larger AZ and bottom-plate drivers is the first suspect.
+
 Sequencer
 ---------
 

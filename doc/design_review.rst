@@ -203,8 +203,9 @@ answers it and which bench, row or test covers it now.
        sequencer never saw.
      - a bench that bypasses the reset path
      - ``adc_ramp`` runs the sequencer from its own reset release and 32-cycle
-       hold through a plain wrapper (``benches/adc_seq_free.sv``). The ``adc``
-       bench of CI keeps the forces for its run time. They bypass the reset
+       hold (``benches/adc_seq.sv`` built with RAMPED_START, without the
+       forces). The ``adc`` bench of CI keeps the forces for its run time.
+       They bypass the reset
        synchroniser's release and the hold, which ``seq_tb`` (98 to 99 cycles
        from release to the first DONE, no DONE before it) and ``seq_reset``
        cover, and they give case 12 its full-scale start.
@@ -235,10 +236,11 @@ answers it and which bench, row or test covers it now.
        which each top-plate group is open before the group after it starts to
        open (gate nets at half the supply), held at 0 ns or more by the
        project's row ``open_order``.
-     - ``open_order`` at every corner. ``adc_ramp`` gave 0.093, 0.163, 0.142
-       and 0.056 ns at tt, ss, ss_cold and ff (schematic). The margin is thin
-       because the early and late phases are one ``dlygate4sd1`` and one
-       ``buf_4`` apart.
+     - ``open_order`` at every corner. The ``adc`` bench of CI gave 0.103 ns at
+       tt and 0.184 ns at ss (drawn OTA and array), and ``adc_ramp`` 0.093,
+       0.163, 0.142 and 0.056 ns at tt, ss, ss_cold and ff (schematics). The
+       margin is thin because the early and late phases are one
+       ``dlygate4sd1`` and one ``buf_4`` apart.
    * - 23
      - Groups enabled in both halves (AZ, SCM, the resets in the hold and
        cycle 0) are driven by E1 phi1 + E2 phi2 and so opened for the

@@ -26,9 +26,9 @@ Xnet VDD VSS VCM VCMI VINP VINN VREFP VREFN A1P A1N G1P G1N A2P A2N G2P G2N
 Xclk VDD VSS CLK P1E P2E P1L P2L clocks
 
 * top-plate groups switch on the early phases, so they open first
-Xd0 VDD VSS E1_0 P1E E2_0 P2E AZ AZB drv
-Xd1 VDD VSS E1_1 P1E E2_1 P2E C2RST C2RSTB drv
-Xd2 VDD VSS E1_2 P1E E2_2 P2E C4RST C4RSTB drv
+Xd0 VDD VSS E1_0 P1E E2_0 P2E AZ AZB drv_az
+Xd1 VDD VSS E1_1 P1E E2_1 P2E C2RST C2RSTB drv_mid
+Xd2 VDD VSS E1_2 P1E E2_2 P2E C4RST C4RSTB drv_mid
 Xd3 VDD VSS E1_3 P1E E2_3 P2E C1TS C1TSB drv
 Xd4 VDD VSS E1_4 P1E E2_4 P2E C1TC C1TCB drv
 Xd5 VDD VSS E1_5 P1E E2_5 P2E C3TS C3TSB drv
@@ -38,19 +38,19 @@ Xd8 VDD VSS E1_8 P1E E2_8 P2E C5TC C5TCB drv
 Xd9 VDD VSS E1_9 P1E E2_9 P2E PRST PRSTB drv
 
 * bottom-plate groups on the late phases
-Xd10 VDD VSS E1_10 P1L E2_10 P2L SCM SCMB drv
-Xd11 VDD VSS E1_11 P1L E2_11 P2L C1BR C1BRB drv
-Xd12 VDD VSS E1_12 P1L E2_12 P2L C1BA C1BAB drv
-Xd13 VDD VSS E1_13 P1L E2_13 P2L C1BC C1BCB drv
-Xd14 VDD VSS E1_14 P1L E2_14 P2L C3BV C3BVB drv
-Xd15 VDD VSS E1_15 P1L E2_15 P2L C3BR C3BRB drv
-Xd16 VDD VSS E1_16 P1L E2_16 P2L C3BC C3BCB drv
-Xd17 VDD VSS E1_17 P1L E2_17 P2L C3BA C3BAB drv
-Xd18 VDD VSS E1_18 P1L E2_18 P2L C3BX C3BXB drv
-Xd19 VDD VSS E1_19 P1L E2_19 P2L C5BC C5BCB drv
-Xd20 VDD VSS E1_20 P1L E2_20 P2L C5BS C5BSB drv
-Xd21 VDD VSS E1_21 P1L E2_21 P2L C5BX C5BXB drv
-Xd22 VDD VSS E1_22 P1L E2_22 P2L CON CONB drv
+Xd10 VDD VSS E1_10 P1L E2_10 P2L SCM SCMB drv_hold
+Xd11 VDD VSS E1_11 P1L E2_11 P2L C1BR C1BRB drv_tg
+Xd12 VDD VSS E1_12 P1L E2_12 P2L C1BA C1BAB drv_tg
+Xd13 VDD VSS E1_13 P1L E2_13 P2L C1BC C1BCB drv_tg
+Xd14 VDD VSS E1_14 P1L E2_14 P2L C3BV C3BVB drv_tg
+Xd15 VDD VSS E1_15 P1L E2_15 P2L C3BR C3BRB drv_tg
+Xd16 VDD VSS E1_16 P1L E2_16 P2L C3BC C3BCB drv_tg
+Xd17 VDD VSS E1_17 P1L E2_17 P2L C3BA C3BAB drv_tg
+Xd18 VDD VSS E1_18 P1L E2_18 P2L C3BX C3BXB drv_tg
+Xd19 VDD VSS E1_19 P1L E2_19 P2L C5BC C5BCB drv_tg
+Xd20 VDD VSS E1_20 P1L E2_20 P2L C5BS C5BSB drv_tg
+Xd21 VDD VSS E1_21 P1L E2_21 P2L C5BX C5BXB drv_tg
+Xd22 VDD VSS E1_22 P1L E2_22 P2L CON CONB drv_mid
 Xd23 VDD VSS E1_23 P1L E2_23 P2L LAT LATB drv
 
 .ends adc_core

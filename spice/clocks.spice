@@ -35,10 +35,54 @@ XW4 P2L VSS cparasitic c=80f
 .ends clocks
 
 * One driver per switch group, shared by both sides: on in phi1 when E1 is set,
-* in phi2 when E2 is set. G drives NMOS gates, GB the PMOS side of transmission gates.
+* in phi2 when E2 is set. G drives NMOS gates, GB the PMOS side of transmission
+* gates and the dummies of the top-plate switches.
+
+* light loads: top-plate pairs, preamp reset, latch clock
 .subckt drv VDD VSS E1 P1 E2 P2 G GB
 Xgate GB E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
-Xinv G GB VDD VSS sg13g2_inv_2
+Xg G GB VDD VSS sg13g2_inv_1
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv
+
+* About 40 um of gate on G and 50 um on GB: resets and CON
+.subckt drv_mid VDD VSS E1 P1 E2 P2 G GB
+Xgate N E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
+Xg G N VDD VSS sg13g2_inv_2
+Xgb GB G VDD VSS sg13g2_inv_2
+XW1 G VSS cparasitic c=20f
+XW2 GB VSS cparasitic c=20f
+.ends drv_mid
+
+* bottom-plate pairs: 48 um of NMOS gate on G, 96 um of PMOS gate on GB
+.subckt drv_tg VDD VSS E1 P1 E2 P2 G GB
+Xgate N E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
+Xg G N VDD VSS sg13g2_inv_2
+Xgb GB G VDD VSS sg13g2_inv_4
+XW1 G VSS cparasitic c=20f
+XW2 GB VSS cparasitic c=20f
+.ends drv_tg
+
+* Groups that stay on across a phase change. E1 and E2 both set means on in
+* both halves, so the and term keeps the switch closed through the
+* non-overlap gap; the final opening still follows the phase, because the
+* sequencer clears E1 at the start of the last half.
+.subckt drv_hold VDD VSS E1 P1 E2 P2 G GB
+Xboth H E1 E2 VDD VSS sg13g2_and2_1
+Xgate N E1 P1 E2 P2 H VDD VSS sg13g2_a221oi_1
+Xg G N VDD VSS sg13g2_inv_2
+Xgb GB G VDD VSS sg13g2_inv_2
+XW1 G VSS cparasitic c=20f
+XW2 GB VSS cparasitic c=20f
+.ends drv_hold
+
+* auto-zero: four bottom-plate gates and the two CO3 gates, about 0.45 pF
+.subckt drv_az VDD VSS E1 P1 E2 P2 G GB
+Xboth H E1 E2 VDD VSS sg13g2_and2_1
+Xgate N E1 P1 E2 P2 H VDD VSS sg13g2_a221oi_1
+Xg G N VDD VSS sg13g2_inv_4
+Xgb GB G VDD VSS sg13g2_inv_8
+XW1 G VSS cparasitic c=20f
+XW2 GB VSS cparasitic c=20f
+.ends drv_az
