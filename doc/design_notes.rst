@@ -313,6 +313,22 @@ Drivers of one size for every load
    The shift is worth about 0.5 mV at the input and was not traced yet; the
    injection of the larger AZ and bottom-plate drivers is the first suspect.
 
+Codes at the ends of the range 2 LSB outward
+   In the CI run of commit 75a8cb3 the four inputs gave 35, 299 (ss), 514 and
+   982 against 37, 300, 515 and 980, at tt and at ss, where the first cut was
+   exact. That is a gain error of about +0.4 % on top of the offset above. It
+   came with this revision (half of R1 in rsil, the drawn OTA and array, the
+   sized drivers), and the rows are met with no margin left. Not traced yet;
+   the top plates of the array couple to each other by up to 49 fF where
+   their straps run side by side, which a reference-refreshing loop does not
+   cancel, and that is the first place to look.
+
+A conversion past the bench's time limit in CI
+   In the same run -0.2065 V at tt had not finished after 45 minutes with
+   eight conversions sharing the machine, while the other tt inputs took 26
+   to 36 minutes, so adc_tt and power had no value there. The limit is now 90
+   minutes. Run alone, the same point was still running after 26 CPU minutes.
+
 Sequencer
 ---------
 

@@ -36,59 +36,70 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists, hand
-SPICE above them, estimated wire loads), run by `signoff sim` or `signoff run`
-on `signoff/caudal-cycle.toml`, except the capacitor array's own table, which
-comes from its extracted layout. The real-number model is not built, so no
-figure comes from it.
+The figures below come from `signoff run` in the `.ci/run` of commit 75a8cb3 on
+a clean clone (2026-12-21), unless a line names another run. The OTA and the
+capacitor array are simulated from their extracted layouts (capacitance only,
+the OTA's fingers merged into one device each); every other cell is its
+schematic with estimated wire loads. The real-number model is not built, so
+no figure comes from it.
 
-### Whole converter on transistors, tt (27 C, 1.2 V)
+### Whole converter on transistors
 
-One conversion per input, with the sequencer in d_cosim, from
-`signoff sim signoff/caudal-cycle.toml adc --corner tt` on 2026-12-20.
+One conversion per input, with the sequencer in d_cosim. The run starts from
+an operating point with a preparatory conversion in reference mode, so the
+judged conversion auto-zeroes from full-scale outputs.
 
-| Input (differential) | TM | Code | Ideal code | Error (LSB) | Power (mW) |
-|---|---|---|---|---|---|
-| -0.4634 V | 00 | 37 | 37 | 0 | 0.852 |
-| -0.2065 V | 00 | 300 | 300 | 0 | 0.853 |
-| +0.0034 V | 00 | 515 | 515 | 0 | 0.851 |
-| +0.4575 V | 00 | 980 | 980 | 0 | 0.852 |
-| +0.3 V on the pins | 01 (shorted) | 512 | 510 to 514 | | 0.849 |
-| -0.3 V on the pins | 10 (reference) | 1023 | at least 1021 | | 0.847 |
+| Input (differential) | TM | Ideal code | tt | ss |
+|---|---|---|---|---|
+| -0.4634 V | 00 | 37 | 35 | 35 |
+| -0.2065 V | 00 | 300 | no code (see below) | 299 |
+| +0.0034 V | 00 | 515 | 514 | 514 |
+| +0.4575 V | 00 | 980 | 982 | 982 |
+| +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 |
+| -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 |
+| Power (mW, limit 1.5) | | | 0.871 | 0.723 |
+| Opening margin of the top-plate groups (ns) | | at least 0 | 0.103 | 0.184 |
 
-In the CI run of commit 43d5047 (the same circuit and benches) the ss corner
-(105 C, 1.08 V) gave 37, 300, 515 and 980 for the four inputs, 512 with the
-input shorted and 1023 in reference mode, all exact. At ss_cold and ff the
-operating point of the whole converter does not converge yet, so those rows
-stand in `signoff/pending`.
+Every code is within the specification's 2 LSB, but the ends now sit 2 LSB
+outside the ideal codes, where the first cut was exact. The shift is a gain
+error of about +0.4 % that came with this revision (half of R1 in rsil, the
+drawn OTA and array, the sized drivers) and is not traced yet. The run of
+-0.2065 V at tt passed the bench's 45-minute limit under the load of CI and
+printed no code, so that run ended in SIGNOFF FAIL on adc_tt and power alone.
+The limit is now 90 minutes. At ss_cold and ff the operating point of the
+whole converter does not exist, so those rows stand in `signoff/pending`. The
+ramped-start bench `adc_ramp` (outside CI) converts there, one input each,
+exact (ss_cold +0.0034 V to 515, ff -0.4634 V to 37, schematics with the
+first-cut bias), but takes about an hour of CPU a run.
 
-Power is the supply power of the analog core averaged over one conversion
-(limit 1.5 mW). The sequencer is simulated as logic, so its power is not in
-the figure.
+Power is the supply power of the analog core averaged over one conversion. The
+sequencer is simulated as logic, so its power is not in the figure.
 
-### Blocks, schematic
+### Blocks
 
-From `signoff sim` of each bench on 2026-12-20, each corner run once (cmp_offset
-over 40 mismatch samples at ss and ss_cold).
+Every block bench takes its bias current and VCMI from the bias cell.
 
 | Row | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
-| ota_settle | 0.5 V step to 0.5 mV (ns) | at most 120 | 70.5 | 91.1 | 104.3 | 64.9 |
-| ota_pm | transfer loop phase margin (deg) | at least 60 | 85.2 | 88.0 | 104.6 | 83.8 |
-| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 95.2 | 96.0 | 99.8 | 94.6 |
-| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 93.7 | 96.9 | 91.9 | 92.1 |
-| pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 91.2 | 105.6 | 83.1 |
-| pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.5 | 64.4 | 67.9 | 58.4 |
-| cmp_offset | residual offset (mV) | within +-0.5 | | -0.125 to +0.075 | -0.025 to +0.025 | |
+| ota_settle | 0.5 V step to 0.5 mV, extracted OTA (ns) | at most 120 | 75.2 | 90.5 | 106.5 | 61.9 |
+| ota_pm | transfer loop phase margin (deg) | at least 60 | 85.5 | 87.5 | 101.0 | 84.3 |
+| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 100.9 | 101.9 | 102.9 | 99.9 |
+| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 94.5 | 96.4 | 94.3 | 92.9 |
+| ota_cm_err | output common-mode error at 0 and +-0.25 V (mV) | within +-20 | +3.0 | +3.3 | -26.1 | -1.6 |
+| | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.7 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
+| pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 90.9 | 112.1 | 83.2 |
+| pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.8 | 63.0 | 62.6 | 59.9 |
+| cmp_offset | residual offset after full-scale residues, 40 samples (mV) | within +-0.5 | | -0.0625 to +0.0625 | -0.0625 to +0.0625 | |
+| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -27.2 to +31.5 | -18.5 to +27.5 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
 | switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1.0 | 8.3 | 0.15 |
 | switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 1.3 | 2.4 | 2.7 | 0.83 |
 
-The rows ota_az_pm, switch_tg_rc and switch_top_rc are the project's own, from the
-design review. The OTA settling is a schematic figure, while the specification asks for it
-after extraction, which waits for the layout. The bias start-up figure of 1 us
-is the time step of the 10 ms ramp case. The other two cases start in 0.02 to
-0.14 us.
+The rows ota_az_pm, ota_cm_err, stage_offset, open_order, switch_tg_rc and
+switch_top_rc are the project's own, from the design review. The comparator's
+threshold search steps 0.125 mV, so +-0.0625 mV means that every sample's
+threshold lies within half a step of zero. The bias start-up figure of 1 us is
+the time step of the 10 ms ramp case.
 
 ### Sequencer
 
@@ -100,7 +111,22 @@ is the time step of the 10 ms ramp case. The other two cases start in 0.02 to
 | seq_hold | worst hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.087 |
 | seq_route | detailed-route violations | 0 | 0 |
 
-The sequencer has 327 cells after the flow (`make -f flow/flow.mk flow`).
+The hold slack is 0.087 ns at one corner and 0.347 ns at the other. The
+sequencer has 327 cells after the flow (`make -f flow/flow.mk flow`).
+
+### OTA, extracted layout
+
+The OTA is drawn by `layout/ota.tcl` and judged on its own by
+`signoff/ota.toml`. Its rows of devices are centred and mirror-symmetric, the
+input pair and each CMFB pair are common centroid in ABBA units with end
+dummies, and the cell measures 177 x 157 um (27,701 um2). `doc/ota_layout.rst`
+describes the floorplan.
+
+![ota](doc/ota.png)
+
+DRC is clean and LVS matches. The settling row on the extracted OTA is in the
+table of blocks above. The wiring adds 1,885 fF in all, of which 66 to 70 fF
+sit on each output.
 
 ### Capacitor array, extracted layout
 
@@ -126,8 +152,8 @@ netlist. With the kit's MIM mismatch (stretch row cap_ratio_mismatch, 30
 samples at tt) the worst sample reaches 0.105 %, two samples exceed 0.1 %,
 and C5/C2 has a sigma of 0.052 % on side P and 0.032 % on side N.
 
-The model rows, the layout of the OTA, and the rows that need them are open;
-`signoff/pending` lists each with its reason.
+The model rows and the rows that need them are open; `signoff/pending` lists
+each with its reason.
 
 ## Use
 
@@ -151,7 +177,8 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items):
+in `signoff/`, then the open items). The run of commit 75a8cb3 took 70 minutes
+on 8 cores:
 
 ```
 bash .ci/run
