@@ -125,7 +125,9 @@ describes the floorplan.
 ![ota](doc/ota.png)
 
 DRC is clean and LVS matches. The settling row on the extracted OTA is in the
-table of blocks above. The wiring adds 1,885 fF in all, of which 66 to 70 fF
+table of blocks above, and `signoff run signoff/ota.toml` gives the same
+figures. That configuration ends in SIGNOFF OPEN, because the bench takes its
+bias from the bias cell and loads it with the preamp, which are not drawn yet. The wiring adds 1,885 fF in all, of which 66 to 70 fF
 sit on each output.
 
 ### Capacitor array, extracted layout
