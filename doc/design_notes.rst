@@ -327,7 +327,7 @@ A conversion past the bench's time limit in CI
    In the same run -0.2065 V at tt had not finished after 45 minutes with
    eight conversions sharing the machine, while the other tt inputs took 26
    to 36 minutes, so adc_tt and power had no value there. The limit is now 90
-   minutes. Run alone, the same point was still running after 26 CPU minutes.
+   minutes. Run alone, the same point gave 299 (1 LSB) after 43 CPU minutes.
 
 Sequencer
 ---------

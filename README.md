@@ -52,7 +52,7 @@ judged conversion auto-zeroes from full-scale outputs.
 | Input (differential) | TM | Ideal code | tt | ss |
 |---|---|---|---|---|
 | -0.4634 V | 00 | 37 | 35 | 35 |
-| -0.2065 V | 00 | 300 | no code (see below) | 299 |
+| -0.2065 V | 00 | 300 | 299 (see below) | 299 |
 | +0.0034 V | 00 | 515 | 514 | 514 |
 | +0.4575 V | 00 | 980 | 982 | 982 |
 | +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 |
@@ -66,8 +66,10 @@ error of about +0.4 % that came with this revision (half of R1 in rsil, the
 drawn OTA and array, the sized drivers) and is not traced yet. The run of
 -0.2065 V at tt passed the bench's 45-minute limit under the load of CI and
 printed no code, so that run ended in SIGNOFF FAIL on adc_tt and power alone.
-The limit is now 90 minutes. At ss_cold and ff the operating point of the
-whole converter does not exist, so those rows stand in `signoff/pending`. The
+The limit is now 90 minutes, and the same point run alone (`signoff sim
+signoff/caudal-cycle.toml adc --corner tt --at tm=0 --at vin=-0.2065`) gave
+299 after 43 CPU minutes. At ss_cold and ff the operating point of the whole
+converter does not exist, so those rows stand in `signoff/pending`. The
 ramped-start bench `adc_ramp` (outside CI) converts there, one input each,
 exact (ss_cold +0.0034 V to 515, ff -0.4634 V to 37, schematics with the
 first-cut bias), but takes about an hour of CPU a run.
