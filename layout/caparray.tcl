@@ -65,6 +65,16 @@ proc capacitor {qx qy} {
 proc top_net {cap} { return "[string range $cap 0 1]T_[string index $cap 2]" }
 proc bottom_net {cap} { return "[string range $cap 0 1]B_[string index $cap 2]" }
 
+# Via points of one net grouped by bus column: x -> list of y
+proc columns {points} {
+    set tracks [dict create]
+    foreach point $points {
+        lassign $point x y
+        dict lappend tracks $x $y
+    }
+    return $tracks
+}
+
 # Track order in each column's groups, counted from the unit outward
 set column_nets {
     {C3P C4P C3N}
@@ -126,11 +136,7 @@ set t 0
 foreach cap $strap_order {
     set net [top_net $cap]
     set y_strap [expr {$north + $top_width / 2.0 + $t * $top_pitch}]
-    set tracks [dict create]
-    foreach point [dict get $top_buses $net] {
-        lassign $point x y
-        dict lappend tracks $x $y
-    }
+    set tracks [columns [dict get $top_buses $net]]
     set xs [lsort -real [dict keys $tracks]]
     foreach x $xs {
         set low [tcl::mathfunc::min {*}[dict get $tracks $x]]
@@ -153,11 +159,7 @@ set t 0
 foreach cap $strap_order {
     set net [bottom_net $cap]
     set y_strap [expr {$south - 0.75 - $t * 3.0}]
-    set tracks [dict create]
-    foreach point [dict get $bottom_buses $net] {
-        lassign $point x y
-        dict lappend tracks $x $y
-    }
+    set tracks [columns [dict get $bottom_buses $net]]
     set xs [lsort -real [dict keys $tracks]]
     foreach x $xs {
         set high [tcl::mathfunc::max {*}[dict get $tracks $x]]
