@@ -205,8 +205,8 @@ Operating point of the whole converter
    stopped there with a time step too small. The ``adc`` bench holds the
    phi2 enables of auto-zero and of the C1 and C3 plate resets high for the
    first 30 ns through a bench-only OR with a power-on pulse, so the operating
-   point has no floating node and converges at tt and ss. CI still runs this
-   start, because the ramped start below takes about an hour of CPU a run.
+   point has no floating node and converges at tt and ss. This start was
+   replaced by the supply ramp below, which works at every corner.
 
 Sequencer counting two edges for one
    After the plate fix, codes came out 0 and the second DONE came two cycles
@@ -229,6 +229,25 @@ Start of the whole converter at ss_cold and ff
    schematics of every cell and the bias cell as it was before half of R1
    moved to rsil; they were not repeated on the drawn cells.
 
+   The ``adc`` bench of CI now starts the same way, from the supply ramp with
+   ``uic`` and the clock held low, and then runs the forced preparatory
+   conversion of ``benches/adc_seq.sv`` in place of the 32-cycle hold. It
+   needs neither an operating point nor the power-on OR, and it is about a
+   third cheaper than ``adc_ramp`` because it skips the hold. ``adc_ramp``
+   keeps the real reset and hold for ``make ramp``.
+
+Codes of 0 at ss_cold after the ramped start
+   With the clock started at 1.5 us, the ``adc`` bench gave code 0 at
+   ss_cold for +0.0034 V and in the shorted test mode, and Q never rose above
+   0.62 V. The OTAs were not running yet. IB feeds the gates of the OTA's
+   NMOS mirrors (about 1000 um of 2 um gate on VBN) through R1, and at
+   ss_cold the bias current charges them in about 2 us. Only then did the
+   OTA outputs jump from 0.35 V to their common mode, which kicked VCMI to
+   0.49 V. The forced preparatory conversion had already started and left
+   the loop far from any state of a normal conversion. The chip has its
+   10 us hold for this. The clock now waits 4 us, which costs about 700 time
+   points of the idle start, and the same two points gave 513 and 511.
+
 Time step too small during start-up
    At reltol 1e-3 the ramped start stopped with "timestep too small, cause
    unrecorded" at 46 ns at ss_cold (during the ramp), at 956 ns at tt (the OTA
@@ -246,6 +265,16 @@ Time step too small during start-up
    Newton cannot continue. ``option reltol=...`` between ``stop`` and
    ``resume`` does not reach the running analysis (the counts were
    identical), so the deck cannot loosen the tolerance once the start is over.
+
+   With the forced preparatory conversion after the ramp, the first clock
+   edges after the forced state are a second hazard. Trapezoidal integration
+   at reltol 1e-3 with trtol 1 passed 16 periods at ss_cold and ff with the
+   clock started at 4 us, but with the clock at 6 us it stopped on the
+   second or fourth rising edge after the release at tt, ss_cold and ff.
+   Gear at 1e-4 stopped on the same edge at ss_cold, and trapezoidal at
+   3e-4 stopped in the ramp at ss_cold (45 ns). Trapezoidal at 1e-4 has
+   passed every run so far: eight whole conversions at the four corners and
+   the start alone at three. The ``adc`` bench uses it.
 
 Stops on a clock edge at tt
    Two unseen DC inputs at tt stopped with "timestep too small" on a CLK edge
@@ -281,6 +310,55 @@ Whole conversion too slow
    CLK to the second feedback, switches. The phase generator alone (106
    transistors) takes about 390 time points an edge at reltol 1e-4, and
    halving its gap chains saved only 12 % of them.
+
+   Further attempts were measured with ``rusage all`` on one short deck, the
+   3.75 us after the operating point at tt with gear at reltol 1e-3 and the
+   SPARSE solver, which took 4018 time points and 19,184 Newton iterations.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Time points
+        - Iterations
+        - Outcome
+      * - Trapezoidal integration
+        - 2139
+        - 11,952
+        - kept in the ``adc`` bench
+      * - One ``sg13g2_dlygate4sd3_1`` in each gap chain instead of four
+        - 3048
+        - 14,385
+        - gap too short at ff, not kept
+      * - The same, trapezoidal
+        - 1794
+        - 9073
+        - not kept
+      * - Gap from an inverter into rppd and a 10 um cmim, gear / trapezoidal
+        - 3436 / 1907
+        - 18,142 / 10,723
+        - the slow edge costs as many points as the cells it replaces
+      * - Looser abstol and vntol
+        - 3999
+        - 18,800
+        - no gain
+      * - KLU instead of SPARSE
+        - 4017
+        - 19,235
+        - factor 42 to 12 s and solve 6.3 to 2.9 s of 191 s, kept
+      * - Device bypass
+        - 4017
+        - 19,235
+        - the PSP devices are not bypassed
+
+   With trapezoidal integration about 80 % of a period's 125 time points fall
+   in the 5 ns after its two edges, while the switches, the drivers and both
+   amplifiers move together. A shallower phase generator alone therefore
+   cannot bring a conversion near 4 CPU minutes. The ramped start then needs
+   reltol 1e-4 (see below), and a whole conversion of the ``adc`` bench took
+   1780 to 2070 CPU seconds at the four corners, about 176,000 iterations
+   and 43,000 time points, with seven runs sharing the machine and before
+   KLU was added.
 
 Auto-zero and SCM opened in every gap
    Both groups are enabled in both halves during reset, the hold and cycle 0,
@@ -322,6 +400,22 @@ Codes at the ends of the range 2 LSB outward
    the top plates of the array couple to each other by up to 49 fF where
    their straps run side by side, which a reference-refreshing loop does not
    cancel, and that is the first place to look.
+
+   Reading one conversion at each corner (A1, A2, the summing nodes, VCMI, Q
+   and DONE at the end of every half-cycle, ``adc`` bench with the ramped
+   start, extracted OTA and array) shows the loop working as planned. The
+   residues stay within +-0.5 V, VCMI sits at 0.30 to 0.32 V, DONE follows
+   the last decision and the OTA common mode stays within 4 mV of VCM except
+   at ss_cold, where it is 16 to 44 mV low. That is worse than the -26 mV
+   that ``ota_stab`` reads for ``ota_cm_err``, and the difference is not
+   traced yet. The reference
+   that A1 holds at the start of each bit falls by about 0.5 % a bit at
+   every corner, from 0.4985 V to 0.477 V at tt, 0.469 V at ss, 0.471 V at
+   ss_cold and 0.474 V at ff over the conversion. A loss that does not follow
+   the corner is a capacitance ratio, not the OTA gain (about 0.04 % a
+   transfer at 70 dB), so the refresh loop's gain is about 0.995, which
+   points at the same coupling between top plates. The model will carry
+   this gain as a fitted parameter.
 
 A conversion past the bench's time limit in CI
    In the same run -0.2065 V at tt had not finished after 45 minutes with

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below comes with the case that
 showed it. A second reading of the plan added cases 11 to 13, and a review of
-the first cut on transistors added cases 14 to 23. Each line says how the design
-answers it and which bench, row or test covers it now.
+the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from the
+review of the switched-capacitor CMFB (``doc/cmfb_change.rst``), a change that
+is not built yet; their fixes are in the revised change. Each line says how the
+design answers it and which bench, row or test covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -253,3 +255,80 @@ answers it and which bench, row or test covers it now.
        again for at least 156 ns against a worst Ron C of 8.3 ns
        (``switch_tg_rc`` at ss_cold).
      - ``open_order``; ``adc_tt`` and ``adc_dc``.
+   * - 24
+     - The specification names two-pair common-mode feedback for both OTAs and
+       the preamp, and the first proposal sensed the averaged output with one
+       pair.
+     - departs from the specification
+     - Two pairs stay. Each pair senses its own output through a capacitive
+       divider (CS from the output, an equal CP to VSS) that CR refreshes to
+       VSB, so its gate moves 0.5 to 0.65 times as far as the output around
+       VSB (about 0.85 V): 0.69 to 1.01 V for outputs of 0.30 to 0.80 V, which
+       leaves its tail about 0.19 V at ss_cold. The other input of each pair
+       is VSB.
+       The preamp keeps its pairs, whose outputs stay within +-50 mV of their
+       common mode.
+     - ``ota_cm_err`` and ``ota_cm_pm`` once built.
+   * - 25
+     - At the operating point the sense gates reach DC only through open
+       switches and leakage, so the CM loop is open at DC and the AC decks
+       would linearise an output common mode near a rail. Starting the
+       converter from an operating point would need 19 cycles of pre-roll.
+     - ``ota_pm``, ``ota_cm_pm`` and ``pm_az_deg`` unmeasurable as planned
+     - The AC decks get a bench-only DC path of 1 TOhm from each output to
+       its sense gate through a VSB - VCM source, and check the output common
+       mode at the operating point before the sweep. ``ota_cm_err`` and
+       ``ota_cm_pm`` are also read from a transient with the phases running.
+       The ``adc`` bench already starts from a supply ramp with the clock
+       held, so it needs no operating point.
+     - ``ota_stab`` (operating-point check), ``ota_cm_err``.
+   * - 26
+     - Ungated phases on the CR switches would move them before the gated
+       switches of the same phase, so A1's CR could open before C3's top plate
+       at the end of t4. At ff, -40 C, 1.32 V the differential injection is
+       about 1.6 fC, 0.45 mV on A1 against 0.29 mV on A2, which makes residue
+       and reference gains differ by about 0.03 % a bit (0.3 LSB of DNL at
+       mid-scale).
+     - linearity and offset budget
+     - The CR switches get their own driver cells on the late phases with the
+       enable tied high (``drv_tg``), so they carry the same delay as the
+       bottom-plate switches and open after every top-plate group.
+     - ``open_order`` extended to the CR groups; ``model_inl``.
+   * - 27
+     - Transmission gates need both phase polarities; with only PH1 and PH2,
+       PH2 would stand in for the complement of PH1 and both PMOS would
+       conduct through the non-overlap gap.
+     - refresh without non-overlap
+     - The CR drivers give G and GB for each phase, as every other group.
+     - ``open_order``.
+   * - 28
+     - The two old pairs fed the CMFB diode with their whole tail current at
+       balance. One pair on an old tail would feed half, and M5 and M6 would
+       need 0.14 V of imbalance to get their current, an output common-mode
+       error of 140 mV.
+     - misses ``ota_cm_err``
+     - With two pairs kept (case 24) each pair keeps its tail and the diode
+       its current. The CM loop gain falls by the CS divider (about 0.9), so
+       ``ota_cm_pm`` is measured again.
+     - ``ota_cm_err``, ``ota_cm_pm``.
+   * - 29
+     - CS and CR of 0.25 and 0.1 pF add 0.35 pF to an output that carries about
+       2.3 pF in the transfer of A2 (+15 %), so the settling would move from
+       about 100 ns to 115 ns against 120 ns.
+     - ``ota_settle`` margin
+     - With the divider of case 24, CS and CP of 0.3 pF and CR of 0.25 pF
+       keep the refresh ratio at about 0.7 and load the output with about
+       0.19 pF in phi2. The divider halves the CM loop gain, which
+       ``ota_cm_pm`` and ``ota_cm_err`` measure.
+     - ``ota_settle`` with CS and CR in their phi2 state, every corner.
+   * - 30
+     - With the clock stopped at 105 C the sense gates leak, and the output
+       common mode moves about 2 mV a millisecond for each pA. After a long
+       stop the refresh needs 16 cycles to come back within 1 mV, while the
+       sequencer converts at once.
+     - a use restriction the old CMFB did not have
+     - The datasheet states that a clock stop longer than 1 ms must be followed
+       by RST_N, which gives the 32-cycle hold. The leakage of the sense
+       gates is read from an operating point at ss and ff, 105 C.
+     - Datasheet; a make target that holds the clock 1 ms at 105 C, then
+       converts.
