@@ -205,8 +205,9 @@ Operating point of the whole converter
    stopped there with a time step too small. The ``adc`` bench holds the
    phi2 enables of auto-zero and of the C1 and C3 plate resets high for the
    first 30 ns through a bench-only OR with a power-on pulse, so the operating
-   point has no floating node and converges at tt and ss. This start was
-   replaced by the supply ramp below, which works at every corner.
+   point has no floating node and converges at tt and ss. CI still runs this
+   start, because the ramped starts below are either too slow for CI or not
+   yet robust.
 
 Sequencer counting two edges for one
    After the plate fix, codes came out 0 and the second DONE came two cycles
@@ -229,15 +230,20 @@ Start of the whole converter at ss_cold and ff
    schematics of every cell and the bias cell as it was before half of R1
    moved to rsil; they were not repeated on the drawn cells.
 
-   The ``adc`` bench of CI now starts the same way, from the supply ramp with
-   ``uic`` and the clock held low, and then runs the forced preparatory
-   conversion of ``benches/adc_seq.sv`` in place of the 32-cycle hold. It
-   needs neither an operating point nor the power-on OR, and it is about a
-   third cheaper than ``adc_ramp`` because it skips the hold. ``adc_ramp``
-   keeps the real reset and hold for ``make ramp``.
+   We tried the same start for the ``adc`` bench of CI: the supply ramp with
+   ``uic`` and the clock held low, then the forced preparatory conversion of
+   ``benches/adc_seq.sv`` in place of the 32-cycle hold, with trapezoidal
+   integration at reltol 1e-4 and KLU (commit f6b4c70). It needs neither an
+   operating point nor the power-on OR, and it is about a third cheaper than
+   ``adc_ramp``. By hand it converted at all four corners (see below), but in
+   the CI run of that commit three of the first eleven conversions stopped
+   with a time step too small on the first rising clock edge after the
+   forced state (tt -0.2065 V, ss_cold -0.2065 V at 5.016 us, ss_cold
+   -0.4634 V at 5.954 us; trouble with node VG of the bias at tt). The
+   commit was reverted, and CI keeps the operating-point start.
 
 Codes of 0 at ss_cold after the ramped start
-   With the clock started at 1.5 us, the ``adc`` bench gave code 0 at
+   With the clock started at 1.5 us, the bench of commit f6b4c70 gave code 0 at
    ss_cold for +0.0034 V and in the shorted test mode, and Q never rose above
    0.62 V. The OTAs were not running yet. IB feeds the gates of the OTA's
    NMOS mirrors (about 1000 um of 2 um gate on VBN) through R1, and at
@@ -245,8 +251,11 @@ Codes of 0 at ss_cold after the ramped start
    OTA outputs jump from 0.35 V to their common mode, which kicked VCMI to
    0.49 V. The forced preparatory conversion had already started and left
    the loop far from any state of a normal conversion. The chip has its
-   10 us hold for this. The clock now waits 4 us, which costs about 700 time
-   points of the idle start, and the same two points gave 513 and 511.
+   10 us hold for this. With the clock held for 4 us, which costs about 700
+   time points of the idle start, the same two points gave 513 and 511. Run
+   by hand with that start, the other points gave 514 at tt (+0.0034 V), 982
+   at ss (+0.4575 V), 35 and 1023 at ff (-0.4634 V, and -0.3 V in reference
+   mode), the same codes as the operating-point start at tt and ss.
 
 Time step too small during start-up
    At reltol 1e-3 the ramped start stopped with "timestep too small, cause
@@ -272,9 +281,12 @@ Time step too small during start-up
    clock started at 4 us, but with the clock at 6 us it stopped on the
    second or fourth rising edge after the release at tt, ss_cold and ff.
    Gear at 1e-4 stopped on the same edge at ss_cold, and trapezoidal at
-   3e-4 stopped in the ramp at ss_cold (45 ns). Trapezoidal at 1e-4 has
-   passed every run so far: eight whole conversions at the four corners and
-   the start alone at three. The ``adc`` bench uses it.
+   3e-4 stopped in the ramp at ss_cold (45 ns). Trapezoidal at 1e-4 passed
+   eight whole conversions by hand at the four corners and the start alone
+   at three, but stopped on that edge in three of eleven CI runs (see the
+   start at ss_cold and ff above). Which runs stop depends on the input and
+   on the exact clock timing, so a handful of passing runs proves little.
+   The Newton failure on that edge is not understood yet.
 
 Stops on a clock edge at tt
    Two unseen DC inputs at tt stopped with "timestep too small" on a CLK edge
@@ -325,7 +337,7 @@ Whole conversion too slow
       * - Trapezoidal integration
         - 2139
         - 11,952
-        - kept in the ``adc`` bench
+        - not robust on the first edges (see below)
       * - One ``sg13g2_dlygate4sd3_1`` in each gap chain instead of four
         - 3048
         - 14,385
@@ -345,7 +357,7 @@ Whole conversion too slow
       * - KLU instead of SPARSE
         - 4017
         - 19,235
-        - factor 42 to 12 s and solve 6.3 to 2.9 s of 191 s, kept
+        - factor 42 to 12 s and solve 6.3 to 2.9 s of 191 s
       * - Device bypass
         - 4017
         - 19,235
@@ -354,11 +366,10 @@ Whole conversion too slow
    With trapezoidal integration about 80 % of a period's 125 time points fall
    in the 5 ns after its two edges, while the switches, the drivers and both
    amplifiers move together. A shallower phase generator alone therefore
-   cannot bring a conversion near 4 CPU minutes. The ramped start then needs
-   reltol 1e-4 (see below), and a whole conversion of the ``adc`` bench took
-   1780 to 2070 CPU seconds at the four corners, about 176,000 iterations
-   and 43,000 time points, with seven runs sharing the machine and before
-   KLU was added.
+   cannot bring a conversion near 4 CPU minutes. With the ramped start at
+   reltol 1e-4 and trapezoidal integration, a whole conversion took 1780 to
+   2070 CPU seconds at the four corners, about 176,000 iterations and 43,000
+   time points, with seven runs sharing the machine and without KLU.
 
 Auto-zero and SCM opened in every gap
    Both groups are enabled in both halves during reset, the hold and cycle 0,
@@ -402,8 +413,8 @@ Codes at the ends of the range 2 LSB outward
    cancel, and that is the first place to look.
 
    Reading one conversion at each corner (A1, A2, the summing nodes, VCMI, Q
-   and DONE at the end of every half-cycle, ``adc`` bench with the ramped
-   start, extracted OTA and array) shows the loop working as planned. The
+   and DONE at the end of every half-cycle, the ramped start of commit
+   f6b4c70 run by hand, extracted OTA and array) shows the loop working as planned. The
    residues stay within +-0.5 V, VCMI sits at 0.30 to 0.32 V, DONE follows
    the last decision and the OTA common mode stays within 4 mV of VCM except
    at ss_cold, where it is 16 to 44 mV low. That is worse than the -26 mV
