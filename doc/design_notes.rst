@@ -174,6 +174,60 @@ Bench artefacts in pre_stab
    the first latch cycle. In ngspice's control language ``let x = a > b`` is
    taken as an output redirection, so comparisons use ``gt``.
 
+Stage offset
+------------
+
+The project's row ``stage_offset`` holds the offset of one running stage at
+its summing node, after auto-zero, the C2 reset and every opening, to 18 uV in
+each of 40 mismatch samples at ss and ss_cold. Every figure below comes from
+``stage_offset`` with the extracted OTA and the schematics of the switches and
+the bias cell. The rms is taken over the samples named.
+
+Stage offset over 40 samples
+   The design as it was first signed off gave 15.5 uV rms and a worst sample
+   of +31.5 uV at ss (``signoff sim ... stage_offset --corner ss``), and a
+   sigma of 10.7 uV with a worst sample of +27.5 uV at ss_cold in the CI run
+   of commit 75a8cb3. The offset with no mismatch is about 1 uV, so nearly
+   all of it is random charge.
+
+   To find where it comes from we ran the first 12 ss samples of the bench
+   again with the openings after the C2 reset spread 40 ns apart, and read
+   the differential voltages after each one. Referred to the summing node,
+   the parts are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - rms over 12 samples (uV)
+      * - charge left on the gate side of CO when AZ opens, with the OTA's own
+          residue (read as the summing-node voltage at the end)
+        - 7.8
+      * - C1 transfer switch (``ts``) as it closes
+        - 6.6
+      * - C1 top-plate reset (``tc``) as it opens
+        - 4.6
+      * - C2 reset across the two summing nodes (``rs``) as it opens
+        - 3.6
+
+   Runs with the mismatch of one group of devices alone put them in the same
+   order: the auto-zero gates 12.3 uV rms, the transfer switch 4.8 uV, the
+   OTA 3.7 uV, the C2 reset 3.6 uV and the top-plate reset 3.1 uV. Each of
+   the top-plate switches acts alike on both sides, so the half-width dummies
+   of ``sw_top`` cancel only common-mode charge while each adds a random
+   charge of its own. The C2 reset shows it best: its channel splits between
+   S1P and S1N, and only its two dummies put a differential charge there.
+
+Top-plate switch dummies removed
+   ``sw_top`` is now the 2 um NMOS switch alone. Its GB pin stays, so the
+   network and the drivers keep their ports. ``stage_offset`` gave 12.4 uV rms
+   and a worst sample of -31.4 uV (sample 34) at ss, and 6.8 uV rms and
+   +15.5 uV at ss_cold (``--corner ss,ss_cold``). The row is met at ss_cold
+   and still missed at ss, where the auto-zero gate is now most of the
+   offset. The switch resistance is unchanged: ``switch_ron`` reads 1.27 ns
+   at tt and 2.71 ns at ss_cold for ``switch_top_rc``, and 0.34 ns and
+   8.28 ns for ``switch_tg_rc``.
+
 Clocks and drivers
 ------------------
 
