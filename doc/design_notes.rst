@@ -228,6 +228,33 @@ Top-plate switch dummies removed
    at tt and 2.71 ns at ss_cold for ``switch_top_rc``, and 0.34 ns and
    8.28 ns for ``switch_tg_rc``.
 
+Narrower auto-zero gate and top-plate switches
+   The auto-zero gates were ``sw_tg`` (24 um and 48 um), sized for bottom
+   plates. They now have a cell of their own, ``sw_az``, at 12 um and 24 um,
+   which halves the channel and so the charge they leave on CO. ``sw_top`` is
+   1 um, which halves its charge again. Before the change we tried the sizes
+   on the first 12 ss samples of the bench: the auto-zero gate alone at half
+   width gave 10.1 uV rms with the old dummies, and with the 1 um switches
+   4.4 uV, where 8 um and 16 um gave no further gain (4.9 uV).
+
+   ``stage_offset`` gave 6.5 uV rms and a worst sample of -17.6 uV (sample
+   34) at ss, and 4.2 uV rms and +11.1 uV at ss_cold (``--corner
+   ss,ss_cold``), so the row is met, with only 0.4 uV to spare at ss. The
+   1 um switch reads 2.78 ns at tt and 6.24 ns at ss_cold in
+   ``switch_top_rc``, against 10 ns, and ``switch_tg_rc`` is unchanged.
+   ``ota_stab`` now closes its auto-zero copy through the new sizes (12 um
+   and 24 um, and a 1 um summing-node switch), and ``ota_az_pm`` reads
+   95.9 degrees at tt and 104.0 degrees at ss_cold. The transfer and
+   common-mode margins, the common-mode error and ``ota_settle`` (75.2 ns at
+   tt, 106.5 ns at ss_cold) are as before, because those copies use switches
+   of their own.
+
+   The ``adc`` bench has not been run on these switches. Three things are
+   left for it: ``open_order``, because every top-plate and auto-zero gate
+   net is now lighter; auto-zero from full-scale outputs, which
+   ``stage_offset`` does not exercise, since it starts in auto-zero; and the
+   transfers, where the 1 um switch sits in series with C1, C3 and C5.
+
 Clocks and drivers
 ------------------
 
