@@ -226,16 +226,18 @@ Top-plate switch dummies removed
    and still missed at ss, where the auto-zero gate is now most of the
    offset. The switch resistance is unchanged: ``switch_ron`` reads 1.27 ns
    at tt and 2.71 ns at ss_cold for ``switch_top_rc``, and 0.34 ns and
-   8.28 ns for ``switch_tg_rc``.
+   8.28 ns for ``switch_tg_rc``. ``ota_stab`` and ``ota_settle`` build their
+   switches from single devices, so they were not rerun for this step.
 
 Narrower auto-zero gate and top-plate switches
    The auto-zero gates were ``sw_tg`` (24 um and 48 um), sized for bottom
    plates. They now have a cell of their own, ``sw_az``, at 12 um and 24 um,
    which halves the channel and so the charge they leave on CO. ``sw_top`` is
    1 um, which halves its charge again. Before the change we tried the sizes
-   on the first 12 ss samples of the bench: the auto-zero gate alone at half
-   width gave 10.1 uV rms with the old dummies, and with the 1 um switches
-   4.4 uV, where 8 um and 16 um gave no further gain (4.9 uV).
+   in copies of the bench's decks for the first 12 ss samples, where the old
+   design gave 14.9 uV rms. The auto-zero gate alone at half width gave
+   10.1 uV with the old ``sw_top``, and together with the 1 um switches
+   4.4 uV, while 8 um and 16 um gave no further gain (4.9 uV).
 
    ``stage_offset`` gave 6.5 uV rms and a worst sample of -17.6 uV (sample
    34) at ss, and 4.2 uV rms and +11.1 uV at ss_cold (``--corner
