@@ -45,7 +45,7 @@ xwap ap 0 cparasitic c=10f
 xwan an 0 cparasitic c=10f
 .ends
 
-* auto-zero phase: output tied to the gate node through sw_az, summing node on VCMI through sw_top
+* auto-zero phase: output tied to the gate node through the wide gate, summing node on VCMI
 .subckt az_stage vdd vcmi vcmo vcmr ib ap an gp gn outp outn
 xota vdd 0 gp gn outp outn vcmo ib ota
 xc1p sp bp cap_cmim w=18.2u l=18.2u m=4
@@ -54,12 +54,12 @@ xcop ap sp cap_cmim w=18.2u l=18.2u m=16
 xc1n sn bn cap_cmim w=18.2u l=18.2u m=4
 xc2n sn outn cap_cmim w=18.2u l=18.2u m=4
 xcon an sn cap_cmim w=18.2u l=18.2u m=16
-xmsp sp vdd vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmsn sn vdd vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmazpn outp vdd ap 0 sg13_lv_nmos w=12u l=0.13u ng=6 m=1
-xmazpp outp 0 ap vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1
-xmaznn outn vdd an 0 sg13_lv_nmos w=12u l=0.13u ng=6 m=1
-xmaznp outn 0 an vdd sg13_lv_pmos w=24u l=0.13u ng=12 m=1
+xmsp sp vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xmsn sn vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xmazpn outp vdd ap 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+xmazpp outp 0 ap vdd sg13_lv_pmos w=80u l=0.13u ng=8 m=1
+xmaznn outn vdd an 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1
+xmaznp outn 0 an vdd sg13_lv_pmos w=80u l=0.13u ng=8 m=1
 xmsmpn vcmr vdd bp 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 xmsmpp vcmr 0 bp vdd sg13_lv_pmos w=80u l=0.13u ng=8 m=1
 xmsmnn vcmr vdd bn 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1

@@ -56,8 +56,8 @@ xc2p sp outp cap_cmim w=18.2u l=18.2u m=4
 xc2n sn outn cap_cmim w=18.2u l=18.2u m=4
 
 * auto-zero and summing-node precharge
-xazp outp gp az azb vdd 0 sw_az
-xazn outn gn az azb vdd 0 sw_az
+xazp outp gp az azb vdd 0 sw_tg
+xazn outn gn az azb vdd 0 sw_tg
 xscmp sp vcmi scm scmb 0 sw_top
 xscmn sn vcmi scm scmb 0 sw_top
 

@@ -174,89 +174,6 @@ Bench artefacts in pre_stab
    the first latch cycle. In ngspice's control language ``let x = a > b`` is
    taken as an output redirection, so comparisons use ``gt``.
 
-Stage offset
-------------
-
-The project's row ``stage_offset`` holds the offset of one running stage at
-its summing node, after auto-zero, the C2 reset and every opening, to 18 uV in
-each of 40 mismatch samples at ss and ss_cold. Every figure below comes from
-``stage_offset`` with the extracted OTA and the schematics of the switches and
-the bias cell. The rms is taken over the samples named.
-
-Stage offset over 40 samples
-   The design as it was first signed off gave 15.5 uV rms and a worst sample
-   of +31.5 uV at ss (``signoff sim ... stage_offset --corner ss``), and a
-   sigma of 10.7 uV with a worst sample of +27.5 uV at ss_cold in the CI run
-   of commit 75a8cb3. The offset with no mismatch is about 1 uV, so nearly
-   all of it is random charge.
-
-   To find where it comes from we ran the first 12 ss samples of the bench
-   again with the openings after the C2 reset spread 40 ns apart, and read
-   the differential voltages after each one. Referred to the summing node,
-   the parts are:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - Source
-        - rms over 12 samples (uV)
-      * - charge left on the gate side of CO when AZ opens, with the OTA's own
-          residue (read as the summing-node voltage at the end)
-        - 7.8
-      * - C1 transfer switch (``ts``) as it closes
-        - 6.6
-      * - C1 top-plate reset (``tc``) as it opens
-        - 4.6
-      * - C2 reset across the two summing nodes (``rs``) as it opens
-        - 3.6
-
-   Runs with the mismatch of one group of devices alone put them in the same
-   order: the auto-zero gates 12.3 uV rms, the transfer switch 4.8 uV, the
-   OTA 3.7 uV, the C2 reset 3.6 uV and the top-plate reset 3.1 uV. Each of
-   the top-plate switches acts alike on both sides, so the half-width dummies
-   of ``sw_top`` cancel only common-mode charge while each adds a random
-   charge of its own. The C2 reset shows it best: its channel splits between
-   S1P and S1N, and only its two dummies put a differential charge there.
-
-Top-plate switch dummies removed
-   ``sw_top`` is now the 2 um NMOS switch alone. Its GB pin stays, so the
-   network and the drivers keep their ports. ``stage_offset`` gave 12.4 uV rms
-   and a worst sample of -31.4 uV (sample 34) at ss, and 6.8 uV rms and
-   +15.5 uV at ss_cold (``--corner ss,ss_cold``). The row is met at ss_cold
-   and still missed at ss, where the auto-zero gate is now most of the
-   offset. The switch resistance is unchanged: ``switch_ron`` reads 1.27 ns
-   at tt and 2.71 ns at ss_cold for ``switch_top_rc``, and 0.34 ns and
-   8.28 ns for ``switch_tg_rc``. ``ota_stab`` and ``ota_settle`` build their
-   switches from single devices, so they were not rerun for this step.
-
-Narrower auto-zero gate and top-plate switches
-   The auto-zero gates were ``sw_tg`` (24 um and 48 um), sized for bottom
-   plates. They now have a cell of their own, ``sw_az``, at 12 um and 24 um,
-   which halves the channel and so the charge they leave on CO. ``sw_top`` is
-   1 um, which halves its charge again. Before the change we tried the sizes
-   in copies of the bench's decks for the first 12 ss samples, where the old
-   design gave 14.9 uV rms. The auto-zero gate alone at half width gave
-   10.1 uV with the old ``sw_top``, and together with the 1 um switches
-   4.4 uV, while 8 um and 16 um gave no further gain (4.9 uV).
-
-   ``stage_offset`` gave 6.5 uV rms and a worst sample of -17.6 uV (sample
-   34) at ss, and 4.2 uV rms and +11.1 uV at ss_cold (``--corner
-   ss,ss_cold``), so the row is met, with only 0.4 uV to spare at ss. The
-   1 um switch reads 2.78 ns at tt and 6.24 ns at ss_cold in
-   ``switch_top_rc``, against 10 ns, and ``switch_tg_rc`` is unchanged.
-   ``ota_stab`` now closes its auto-zero copy through the new sizes (12 um
-   and 24 um, and a 1 um summing-node switch), and ``ota_az_pm`` reads
-   95.9 degrees at tt and 104.0 degrees at ss_cold. The transfer and
-   common-mode margins, the common-mode error and ``ota_settle`` (75.2 ns at
-   tt, 106.5 ns at ss_cold) are as before, because those copies use switches
-   of their own.
-
-   The ``adc`` bench has not been run on these switches. Three things are
-   left for it: ``open_order``, because every top-plate and auto-zero gate
-   net is now lighter; auto-zero from full-scale outputs, which
-   ``stage_offset`` does not exercise, since it starts in auto-zero; and the
-   transfers, where the 1 um switch sits in series with C1, C3 and C5.
-
 Clocks and drivers
 ------------------
 

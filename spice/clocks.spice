@@ -35,8 +35,8 @@ XW4 P2L VSS cparasitic c=80f
 .ends clocks
 
 * One driver per switch group, shared by both sides: on in phi1 when E1 is set,
-* in phi2 when E2 is set. G drives NMOS gates and GB the PMOS side of transmission
-* gates.
+* in phi2 when E2 is set. G drives NMOS gates, GB the PMOS side of transmission
+* gates and the dummies of the top-plate switches.
 
 * light loads: top-plate pairs, preamp reset, latch clock
 .subckt drv VDD VSS E1 P1 E2 P2 G GB

@@ -16,16 +16,16 @@ XCO2P G2P S2P cap_cmim w=18.2e-6 l=18.2e-6 m=16
 XCO2N G2N S2N cap_cmim w=18.2e-6 l=18.2e-6 m=16
 
 * OTA1 auto-zero and reset
-Xaz1p A1P G1P AZ AZB VDD VSS sw_az
-Xaz1n A1N G1N AZ AZB VDD VSS sw_az
+Xaz1p A1P G1P AZ AZB VDD VSS sw_tg
+Xaz1n A1N G1N AZ AZB VDD VSS sw_tg
 Xs1p S1P VCMI SCM SCMB VSS sw_top
 Xs1n S1N VCMI SCM SCMB VSS sw_top
 Xr2s S1P S1N C2RST C2RSTB VSS sw_top
 Xr2a A1P A1N C2RST C2RSTB VDD VSS sw_tg
 
 * OTA2 auto-zero and reset
-Xaz2p A2P G2P AZ AZB VDD VSS sw_az
-Xaz2n A2N G2N AZ AZB VDD VSS sw_az
+Xaz2p A2P G2P AZ AZB VDD VSS sw_tg
+Xaz2n A2N G2N AZ AZB VDD VSS sw_tg
 Xs2p S2P VCMI SCM SCMB VSS sw_top
 Xs2n S2N VCMI SCM SCMB VSS sw_top
 Xr4s S2P S2N C4RST C4RSTB VSS sw_top

@@ -86,22 +86,16 @@ Every block bench takes its bias current and VCMI from the bias cell.
 | ota_settle | 0.5 V step to 0.5 mV, extracted OTA (ns) | at most 120 | 75.2 | 90.5 | 106.5 | 61.9 |
 | ota_pm | transfer loop phase margin (deg) | at least 60 | 85.5 | 87.5 | 101.0 | 84.3 |
 | ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 100.9 | 101.9 | 102.9 | 99.9 |
-| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 95.9 | 91.1 | 104.0 | 98.8 |
+| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 94.5 | 96.4 | 94.3 | 92.9 |
 | ota_cm_err | output common-mode error at 0 and +-0.25 V (mV) | within +-20 | +3.0 | +3.3 | -26.1 | -1.6 |
 | | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.7 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
 | pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 90.9 | 112.1 | 83.2 |
 | pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.8 | 63.0 | 62.6 | 59.9 |
 | cmp_offset | residual offset after full-scale residues, 40 samples (mV) | within +-0.5 | | -0.0625 to +0.0625 | -0.0625 to +0.0625 | |
-| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -17.6 to +13.9 | -9.0 to +11.1 | |
+| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -27.2 to +31.5 | -18.5 to +27.5 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
 | switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1.0 | 8.3 | 0.15 |
-| switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 2.8 | 5.4 | 6.2 | 1.8 |
-
-The rows ota_az_pm, stage_offset and switch_top_rc come from `signoff sim`
-runs of ota_stab, stage_offset (ss and ss_cold) and switch_ron after the
-auto-zero gate and the top-plate switches were narrowed, on the extracted OTA
-and the schematics of the switches; the other figures of those benches did
-not change. The adc bench has not been run on these switches.
+| switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 1.3 | 2.4 | 2.7 | 0.83 |
 
 The rows ota_az_pm, ota_cm_err, stage_offset, open_order, switch_tg_rc and
 switch_top_rc are the project's own, from the design review. The comparator's
@@ -212,7 +206,7 @@ Longer runs stay outside CI, and their results are recorded in
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: ota, preamp, latch, bias, caparray, sw_top, sw_tg, sw_az |
+| `xschem/` | leaf cells: ota, preamp, latch, bias, caparray, sw_top, sw_tg |
 | `spice/` | hand SPICE above the leaves: comparator, network, clocks and drivers, adc_core |
 | `rtl/` | the sequencer |
 | `layout/` | Magic scripts of the drawn cells (ota, caparray) |
