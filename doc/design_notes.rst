@@ -174,6 +174,45 @@ Bench artefacts in pre_stab
    the first latch cycle. In ngspice's control language ``let x = a > b`` is
    taken as an output redirection, so comparisons use ``gt``.
 
+Stage offset
+------------
+
+The project's row ``stage_offset`` holds the offset of one running stage at
+its summing node, after auto-zero, the C2 reset and every opening, to 18 uV in
+each of 40 mismatch samples at ss and ss_cold. The figures below come from
+``stage_offset`` with the extracted OTA and the schematics of the switches and
+the bias cell.
+
+Stage offset over 40 samples (attempt 1)
+   The design as it stands gives 15.5 uV rms and a worst sample of +31.5 uV
+   at ss, and 10.7 uV rms and +27.5 uV at ss_cold. With no mismatch the
+   offset is about 1 uV, so nearly all of it is random charge. Spreading the
+   openings after the C2 reset 40 ns apart in the first 12 ss samples and
+   reading the summing nodes after each gave, in rms: 7.8 uV left on CO when
+   AZ opens (with the OTA's own residue), 6.6 uV from the C1 transfer switch
+   closing, 4.6 uV from the C1 top-plate reset opening and 3.6 uV from the C2
+   reset opening. The top-plate switches act alike on both sides, so the
+   half-width dummies of ``sw_top`` cancel only common-mode charge and each
+   adds a random charge of its own.
+
+Dummies removed, then narrower switches (attempts 2 and 3)
+   ``sw_top`` without dummies gave 12.4 uV rms and -31.4 uV worst at ss, and
+   6.8 uV and +15.5 uV at ss_cold. The auto-zero gates in a cell of their own
+   at 12 um and 24 um (half of ``sw_tg``) with ``sw_top`` at 1 um then gave
+   6.5 uV rms and -17.6 uV worst at ss, and 4.2 uV and +11.1 uV at ss_cold,
+   which meets the row with 0.4 uV to spare. ``switch_top_rc`` read 6.24 ns
+   at ss_cold, and ``ota_az_pm`` 95.9 and 104.0 degrees at tt and ss_cold.
+
+   In the whole converter (CI run of commit 9b19359, operating-point start)
+   the same switches moved the codes at ss by one LSB: -0.4634 V gave 34,
+   3 LSB from the ideal 37, and -0.2065 V gave 298, against 35 and 299
+   before. At tt the codes were unchanged (35, 299, 514, 982) and the
+   opening margin grew from 0.103 to 0.172 ns. The shift was not traced.
+   A project row is not worth a locked one, so the change was reverted and
+   ``stage_offset`` stays open at attempt 1. The next step is to keep the dummies and narrow
+   only the auto-zero gate, and to judge every such change on the converter
+   as well.
+
 Clocks and drivers
 ------------------
 

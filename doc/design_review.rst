@@ -149,9 +149,12 @@ design answers it and which bench, row or test covers it now.
        before the rsil change): -0.2065 V to 300 at
        tt, +0.4575 V to 980 at ss, +0.0034 V to 515 at ss_cold, -0.4634 V to
        37 at ff.
-     - ``adc_ramp`` outside CI. ``adc_dc``, ``tm_short`` and ``tm_ref`` at
-       ss_cold and ff stay in ``signoff/pending`` until a start that fast
-       enough for CI exists.
+     - ``adc_ramp`` outside CI. The same ramp followed by the forced
+       preparatory conversion converted by hand at every corner on the drawn
+       cells, but stopped on the first clock edge after the forced state in
+       three of eleven CI runs and was reverted. ``adc_dc``, ``tm_short`` and
+       ``tm_ref`` at ss_cold and ff stay in ``signoff/pending`` until a start
+       that is robust and fast enough for CI exists.
    * - 16
      - A conversion took 10 to 20 CPU minutes at tt, with 9.6 Newton
        iterations a point and 26 % of the points rejected.
@@ -161,8 +164,11 @@ design answers it and which bench, row or test covers it now.
        10 ns maximum. At reltol 1e-4 the Newton count fell to 3.85 a point but
        the points rose to 80,000 to 91,000, and one ``adc_ramp`` run takes
        3310 to 3581 CPU seconds. Reltol 1e-3, or 1e-4 with trtol 20 or 70,
-       stops the start at ff. A phase generator with fewer serial stages is
-       the next lead.
+       stops the start at ff. Trapezoidal integration, a shallower gap chain,
+       an RC gap, KLU and device bypass were each measured (design notes):
+       about 80 % of the time points of a period fall in the 5 ns after its
+       edges while every block moves, so no change to the phase generator
+       alone reaches the budget.
      - ``.ci/run`` prints its time; ``adc_cpu_time`` in ``signoff/pending``.
    * - 17
      - ``ota_settle``, ``ota_stab`` and ``cmp_offset`` took 10 uA from an ideal
