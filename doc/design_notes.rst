@@ -397,13 +397,13 @@ Whole conversion too slow
         - 4017
         - 19,235
         - factor 42 to 12 s and solve 6.3 to 2.9 s of 191 s
-      * - Device bypass
-        - 4017
-        - 19,235
-        - the PSP devices are not bypassed
+      * - Device bypass, on the ramped-start deck at ss_cold
+        - 10,672
+        - 43,633
+        - the same counts as without it
 
-   With trapezoidal integration about 80 % of a period's 125 time points fall
-   in the 5 ns after its two edges, while the switches, the drivers and both
+   With trapezoidal integration and one delay cell in each gap chain, about
+   80 % of a period's 125 time points fall in the 5 ns after its two edges, while the switches, the drivers and both
    amplifiers move together. A shallower phase generator alone therefore
    cannot bring a conversion near 4 CPU minutes. With the ramped start at
    reltol 1e-4 and trapezoidal integration, a whole conversion took 1780 to

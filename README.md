@@ -215,4 +215,4 @@ Longer runs stay outside CI, and their results are recorded in
 | `flow/` | the sequencer's OpenROAD flow and its timing script |
 | `signoff/` | sign-off configurations, locked limits, the open items, and the outside-CI configurations |
 | `tests/` | own tests, their cases and the planted faults |
-| `doc/` | design review, design notes, OTA floorplan, pictures of the drawn cells and their scripts |
+| `doc/` | design review, design notes, OTA floorplan, the proposed switched-capacitor CMFB, pictures of the drawn cells and their scripts |
