@@ -36,8 +36,9 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of commit 75a8cb3 on
-a clean clone (2026-12-21), unless a line names another run. The OTA and the
+The figures below come from `signoff run` in the `.ci/run` of commit 01db8d1 on
+a clean clone (2026-12-21), whose circuits are those of commit 75a8cb3, unless
+a line names another run. The OTA and the
 capacitor array are simulated from their extracted layouts (capacitance only,
 the OTA's fingers merged into one device each); every other cell is its
 schematic with estimated wire loads. The real-number model is not built, so
@@ -52,7 +53,7 @@ judged conversion auto-zeroes from full-scale outputs.
 | Input (differential) | TM | Ideal code | tt | ss |
 |---|---|---|---|---|
 | -0.4634 V | 00 | 37 | 35 | 35 |
-| -0.2065 V | 00 | 300 | 299 (see below) | 299 |
+| -0.2065 V | 00 | 300 | 299 | 299 |
 | +0.0034 V | 00 | 515 | 514 | 514 |
 | +0.4575 V | 00 | 980 | 982 | 982 |
 | +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 |
@@ -63,16 +64,14 @@ judged conversion auto-zeroes from full-scale outputs.
 Every code is within the specification's 2 LSB, but the ends now sit 2 LSB
 outside the ideal codes, where the first cut was exact. The shift is a gain
 error of about +0.4 % that came with this revision (half of R1 in rsil, the
-drawn OTA and array, the sized drivers) and is not traced yet. The run of
--0.2065 V at tt passed the bench's 45-minute limit under the load of CI and
-printed no code, so that run ended in SIGNOFF FAIL on adc_tt and power alone.
-The limit is now 90 minutes, and the same point run alone (`signoff sim
-signoff/caudal-cycle.toml adc --corner tt --at tm=0 --at vin=-0.2065`) gave
-299 after 43 CPU minutes. At ss_cold and ff the operating point of the whole
-converter does not exist, so those rows stand in `signoff/pending`. The
-ramped-start bench `adc_ramp` (outside CI) converts there, one input each,
-exact (ss_cold +0.0034 V to 515, ff -0.4634 V to 37, schematics with the
-first-cut bias), but takes about an hour of CPU a run.
+drawn OTA and array, the sized drivers) and is not traced yet. At ss_cold
+and ff the operating point of the whole converter does not exist, so those
+rows stand in `signoff/pending`. The ramped-start bench `adc_ramp` (outside
+CI) converts there, one input each, exact (ss_cold +0.0034 V to 515, ff
+-0.4634 V to 37, schematics with the first-cut bias), but takes about an hour
+of CPU a run. A faster ramped start for the CI bench converted at every corner
+by hand on the drawn cells, but stopped on a clock edge in three of eleven CI
+runs and was reverted (`doc/design_notes.rst`).
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
@@ -181,7 +180,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). The run of commit 75a8cb3 took 70 minutes
+in `signoff/`, then the open items). The run of commit 01db8d1 took 64 minutes
 on 8 cores:
 
 ```
