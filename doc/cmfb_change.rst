@@ -5,7 +5,8 @@ Both OTAs sense their output common mode with two NMOS pairs whose gates sit
 on OUTP and OUTN. At ss_cold (-40 C, 1.08 V) those devices need about 0.5 V
 of gate-source voltage, so an output at 0.30 V turns its sense device off and
 the output common mode drops 26 mV in ``ota_stab`` and up to 44 mV in a
-conversion, against +-20 mV in ``ota_cm_err``. No sizing of the pairs covers
+conversion run by hand (both on the extracted OTA), against +-20 mV in
+``ota_cm_err``. The values below are hand estimates, not simulated. No sizing of the pairs covers
 0.30 to 0.80 V per side at 1.08 V (three attempts in the design notes). We
 keep the two pairs and feed each through a switched capacitive divider, which
 halves the swing its gate sees and lifts it to a level where the pair has

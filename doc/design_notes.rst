@@ -2,7 +2,9 @@ Design notes
 ============
 
 Failures met while the first cut was built, each with its cause and its fix.
-Figures are schematic figures from ``signoff sim`` at the corner named.
+Figures are schematic figures from ``signoff sim`` at the corner named, unless
+an entry says that the OTA and the capacitor array were simulated from their
+extracted layouts (every other cell is then still its schematic).
 
 Bias
 ----
@@ -203,7 +205,8 @@ Dummies removed, then narrower switches (attempts 2 and 3)
    which meets the row with 0.4 uV to spare. ``switch_top_rc`` read 6.24 ns
    at ss_cold, and ``ota_az_pm`` 95.9 and 104.0 degrees at tt and ss_cold.
 
-   In the whole converter (CI run of commit 9b19359, operating-point start)
+   In the whole converter (CI run of commit 9b19359, operating-point start,
+   extracted OTA and array)
    the same switches moved the codes at ss by one LSB: -0.4634 V gave 34,
    3 LSB from the ideal 37, and -0.2065 V gave 298, against 35 and 299
    before. At tt the codes were unchanged (35, 299, 514, 982) and the
@@ -282,8 +285,8 @@ Start of the whole converter at ss_cold and ff
    commit was reverted, and CI keeps the operating-point start.
 
 Codes of 0 at ss_cold after the ramped start
-   With the clock started at 1.5 us, the bench of commit f6b4c70 gave code 0 at
-   ss_cold for +0.0034 V and in the shorted test mode, and Q never rose above
+   With the clock started at 1.5 us, the bench of commit f6b4c70 (extracted
+   OTA and array, run by hand) gave code 0 at ss_cold for +0.0034 V and in the shorted test mode, and Q never rose above
    0.62 V. The OTAs were not running yet. IB feeds the gates of the OTA's
    NMOS mirrors (about 1000 um of 2 um gate on VBN) through R1, and at
    ss_cold the bias current charges them in about 2 us. Only then did the
@@ -363,8 +366,8 @@ Whole conversion too slow
    halving its gap chains saved only 12 % of them.
 
    Further attempts were measured with ``rusage all`` on one short deck, the
-   3.75 us after the operating point at tt with gear at reltol 1e-3 and the
-   SPARSE solver, which took 4018 time points and 19,184 Newton iterations.
+   3.75 us after the operating point at tt (extracted OTA and array) with gear
+   at reltol 1e-3 and the SPARSE solver, which took 4018 time points and 19,184 Newton iterations.
 
    .. list-table::
       :header-rows: 1
