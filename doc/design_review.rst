@@ -5,8 +5,11 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below comes with the case that
 showed it. A second reading of the plan added cases 11 to 13, and a review of
 the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from the
-review of the switched-capacitor CMFB (``doc/cmfb_change.rst``), a change that
-is not built yet; their fixes are in the revised change. Each line says how the
+first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``) and
+cases 31 to 39 from the second, worked on paper by hand calculation; the
+change is not built yet, and their fixes are in its present text. Where a
+later case changes the fix of an earlier one (cases 25 and 29 by 33 and 37),
+the later one stands. Each line says how the
 design answers it and which bench, row or test covers it now.
 
 .. list-table::
@@ -338,3 +341,101 @@ design answers it and which bench, row or test covers it now.
        gates is read from an operating point at ss and ff, 105 C.
      - Datasheet; a make target that holds the clock 1 ms at 105 C, then
        converts.
+   * - 31
+     - The divider of case 24 has a gain of 1 at DC: CR, charged to VCM - VSB
+       and put across CS, holds the gate at OUT - VCM + VSB, and CP holds
+       nothing at DC. Stepped through three reference-mode conversions the
+       worst gate moves +-0.243 V, and +-0.25 V with the outputs held, the
+       whole swing the old pairs saw.
+     - misses ``ota_cm_err``, and through it ``tm_ref`` at ss_cold
+     - A second refresh capacitor CR2 per side, charged from VSB to VSS and
+       put across CP, so that CR1 and CR2 form a switched-capacitor divider
+       of the same ratio as CS and CP. The gate gain is 0.5 at every
+       frequency and for every input pattern (+-0.125 V).
+     - ``ota_stab`` prints the gate swing with the outputs held at +-0.25 V;
+       ``ota_cm_err`` from a transient with the phases running.
+   * - 32
+     - The high side of the pair was never checked. A sense device stays
+       saturated only while its gate is below its drain (the M60 diode,
+       about 0.50 V at ss_cold) plus a threshold, and the gates of case 24
+       passed that in 11 of 12 half-cycles of a reference-mode bit. A
+       diode-referred VSB also rises at the cold corner.
+     - may block ``ota_cm_err`` at ss_cold
+     - VSB is placed in a stated window at every corner (0.73 to 0.83 V at
+       ss_cold, 0.56 to 0.81 V at ff, 105 C, 1.08 V, hand estimates) with the
+       halved swing of case 31.
+     - ``ota_stab`` operating point prints VSB, the highest sense gate and
+       each sense device's saturation margin (at least 50 mV).
+   * - 33
+     - At an operating point the sense gates reach DC through capacitors only,
+       so a transient bench starting from one has the CM loop open and its
+       outputs near a rail; the refresh then needs 13 to 15 cycles.
+     - would block every converter row and ``ota_settle``
+     - Every transient bench with an OTA starts from a supply ramp and runs
+       the refresh for at least 16 cycles before the event it judges. No
+       bench-only path is used in a transient.
+     - ``adc`` prints the common mode of both OTAs at the end of cycle 0;
+       ``tm_ref`` at ss_cold.
+   * - 34
+     - The power-up count started at the supply, not at the bias. Counted
+       from a bias that takes up to 5 us (16 cycles), the first revision
+       needed 37 cycles against a hold of 32.
+     - a first conversion taken before the common mode settles
+     - CR1 / (CS + CR1) of 0.45 gives about 0.55 a cycle once the loop holds,
+       so the common mode is within 2 mV about 13 cycles after the bias,
+       29 in all. A power-up bench that shows more than 28 lengthens the hold.
+     - a power-up bench (supply ramp, clock running): the cycle at which each
+       OTA's common mode enters +-2 mV, and the first two codes equal.
+   * - 35
+     - The refresh switches' charge lands on the sense gates and only CR
+       removes it. At ss_cold, with a gate at 0.85 V the NMOS of a gate-side
+       gate is off and the PMOS leaves about 0.45 fC at each opening, which
+       shifts the output common mode by 4 to 5 mV, and 15 times more with a
+       2 um gate length.
+     - costs ``ota_cm_err`` margin
+     - Gate-side switches are PMOS only, 0.5 um wide at 0.13 um, with
+       half-size dummies; output-side switches are 1 um transmission gates
+       at 0.13 um. Their Ron C stays below 15 ns.
+     - ``ota_cm_err`` from a transient against the operating-point figure,
+       within 5 mV of each other at ss_cold and ff.
+   * - 36
+     - CR joined A2 on the phi2 edge of t1, while the preamp amplifies A2. It
+       draws a charge proportional to the difference between the output and
+       its running mean, about 1.4 mV differential on A2 recovering in 12 ns,
+       which the preamp's 150 ns integration turns into about 0.1 mV of
+       decision error that auto-zero does not remove.
+     - costs the c + 4u + 7v offset budget
+     - OTA2 takes the refresh phases crossed, so its CR joins in phi1 and
+       refreshes in phi2. With the halved gate swing the kick is also
+       proportional to the output, so it vanishes at the threshold.
+     - ``adc`` at ss_cold; ``model_agree`` once the model exists.
+   * - 37
+     - The first revision added 0.19 pF to an output in phi2 and left out
+       0.15 pF in phi1, about 8 % more load on A2 and 15 % on A1, 6 to 10 ns
+       of the 20 ns between the plan's settling budget and the row.
+     - ``ota_settle`` margin
+     - All four capacitors halved (CS = CP = 0.15 pF, CR1 = CR2 = 0.125 pF),
+       which leaves about 0.075 pF in both halves and 0.06 pF more in the
+       joining half.
+     - ``ota_settle`` with the divider and the refresh running, every corner.
+   * - 38
+     - The AC decks' DC path from a fixed source would move with VSB's corner
+       spread, and the CM loop's margin is lowest in the switch state with the
+       lower sense gain, which the decks did not name. Their check of the
+       output common mode at the operating point cannot fail by construction.
+     - a margin read in the wrong state
+     - The bench-only path drives each gate through 1 TOhm from a controlled
+       source of VSB + (OUT - VCM)/2 taken from the real nodes; ``ota_cm_pm``
+       is taken in the lower-gain switch state, and the common mode is judged
+       from the transient.
+     - ``ota_stab``.
+   * - 39
+     - The 1 ms clock-stop rule had no leakage figure behind it (the drift is
+       about 3.3 mV a millisecond for each pA on CS), and the plan's layout
+       section did not mention 1.7 pF of MIM and the refresh switches in the
+       drawn OTA.
+     - documentation
+     - The leakage is read at ff, 105 C, 1.32 V with the clock stopped high
+       and low for 1 ms each; the layout section names the divider
+       capacitors and switches.
+     - the clock-stop target of case 30.
