@@ -2,18 +2,18 @@ Switched-capacitor common-mode feedback
 =======================================
 
 Both OTAs sense their output common mode with two NMOS pairs whose gates sit
-on OUTP and OUTN. At ss_cold (-40 C, 1.08 V) those devices need about 0.5 V
-of gate-source voltage, so an output at 0.30 V turns its sense device off and
-the output common mode drops 26 mV in ``ota_stab`` and up to 44 mV in a
-conversion run by hand (both on the extracted OTA), against +-20 mV in
-``ota_cm_err``. No sizing of the pairs covers
-0.30 to 0.80 V per side at 1.08 V (three attempts in the design notes). We
-keep the two pairs and feed each through a switched capacitive divider that
-halves the swing its gate sees, at DC as well as at speed, and lifts it to a
-level where the pair has headroom. This changes the OTA's pins and the use of the phases, so it is
-reviewed before it is built. Cases 24 to 30 of ``doc/design_review.rst`` come
-from the first review and cases 31 to 39 from the second, and this page is the
-change with the fixes of both.
+on OUTP and OUTN. At ss_cold (-40 C, 1.08 V) those devices need about 0.5 V of
+gate-source voltage, so an output at 0.30 V turns its sense device off and the
+output common mode drops 26 mV in ``ota_stab`` and up to 44 mV in a conversion
+run by hand (both on the extracted OTA), against +-20 mV in ``ota_cm_err``. No
+sizing of the pairs covers 0.30 to 0.80 V per side at 1.08 V (three attempts
+in the design notes). We keep the two pairs and feed each through a switched
+capacitive divider that halves the swing its gate sees, at DC as well as at
+speed, and lifts it to a level where the pair has headroom. This changes the
+OTA's pins and the use of the phases, so it is reviewed before it is built.
+Cases 24 to 30 of ``doc/design_review.rst`` come from the first review, 31 to
+39 from the second and 40 to 47 from the third, and this page is the change
+with the fixes of all three.
 
 Proposed circuit
 ----------------
@@ -45,59 +45,84 @@ bias, which stay as they are. The values are hand estimates.
      - 6 per side. Output-side plates: transmission gates 1 um / 1 um at
        0.13 um length. Gate-side plates: PMOS only, 0.5 um at 0.13 um, with
        half-size dummies
-     - driven by ``drv_tg`` cells on P1L and P2L with the enable tied high
+     - gate-side switches on the early phases, output-side gates on the late
+       ones (P1L, P2L), through driver cells with the enable tied high
    * - Sense pairs
-     - the present two pairs, tails and degeneration
+     - the present two pairs, tails and degeneration, sized for an offset of
+       at most 2 mV (one sigma)
      - one input on SGP (SGN), the other on VSB, drains as now into M60
    * - VSB
-     - about 0.72 V at tt and 0.78 V at ss_cold, from an NMOS diode and an
-       rppd resistor fed from the OTA's own PMOS bias, decoupled by 0.5 pF
+     - about 0.68 V at tt, 0.75 V at ss_cold and 0.65 V at ff, from an NMOS
+       diode and an rppd resistor fed from the OTA's own PMOS bias, decoupled
+       by 0.5 pF
      - reference input of both pairs and the refresh level of CR1 and CR2
 
 CR1 and CR2 act as switched-capacitor resistors of equal value, so at DC each
-gate sits at VSB + (OUT - VCM)/2. CS and CP set the same ratio at speed, so
-the gain is 0.5 at every frequency and for every input pattern, and a gate
-stays within VSB +-0.125 V for outputs of 0.30 to 0.80 V. The pairs drive the
-mean of the two gates to VSB, which sets the output common mode to VCM
-whatever VSB is. The refresh half differs between the OTAs: CR1 and CR2 of
-OTA1 join in phi2 and refresh in phi1, and those of OTA2 join in phi1 and
-refresh in phi2, so that no CR kicks A2 while the preamp amplifies it (t1,
-phi2).
+gate sits at VSB + (OUT - VCM)/2. CS and CP set nearly the same ratio at
+speed. The sense device's gate (10 to 20 fF) lowers it to about 0.48, so CP is
+made smaller by the extracted gate capacitance, the gate sits on the top
+plates, and the P and N dividers are placed side by side. For outputs of 0.30
+to 0.80 V a gate then stays within VSB +-0.125 V and a few mV; an overranged
+residue in reference mode takes it up to 0.23 V above VSB, where the pairs
+steer fully but the decisions keep their sign. Because the sense gain is 0.5,
+every error at the gates (pair offset, injection, ratio error) appears twice
+at the output common mode. The pairs drive the mean of the two gates to VSB,
+which sets the output common mode to VCM whatever VSB is. The refresh half
+differs between the OTAs: CR1 and CR2 of OTA1 join in phi2 and refresh in
+phi1, and those of OTA2 join in phi1 and refresh in phi2, so that no CR kicks
+A2 while the preamp amplifies it (t1, phi2).
 
 VSB must stay inside a window at every corner. Its low edge is the pair's
-gate-source voltage plus its tail's saturation voltage, plus 0.125 V of
-swing. Its high edge is the pair's drain (the M60 diode, VDD minus a PMOS
-gate-source voltage) plus a threshold, minus 0.125 V. We estimate the
-window at ss_cold, 1.08 V as 0.73 to 0.83 V, and at ff, 105 C, 1.08 V as
-0.56 to 0.81 V. The cold window is narrow, so ``ota_stab`` prints VSB, the
-highest sense gate and the saturation margin of each sense device. A diode-referred VSB rises at the cold corner, as the pair's
-own need does.
+gate-source voltage plus its tail's saturation voltage, plus 0.125 V of swing.
+Its high edge is the pair's drain (the M60 diode, VDD minus a PMOS gate-source
+voltage) plus a threshold, minus 0.125 V. One gate of each pair sits at VSB,
+and the drop across the degeneration at full steering counts against the tail.
+We estimate the window at ss_cold, 1.08 V as 0.67 to 0.83 V, and at ff, 105 C,
+1.08 V as 0.56 to 0.81 V. The cold window is narrow, so ``ota_stab`` prints
+VSB, the highest sense gate and the saturation margin of each sense device. A
+diode-referred VSB rises at the cold corner, as the pair's own need does.
 
 Changes to the plan
 -------------------
 
 * Block ``ota``: the two CMFB pairs sense through switched capacitive
   dividers (CS, CP, CR1 and CR2 per side) referred to VSB. The OTA gets the
-  gate nets of its two refresh groups as inputs.
-* Drivers: two more ``drv_tg`` groups, on P1L and P2L with the enable tied
-  high, shared by both OTAs; OTA2 takes them crossed.
+  gate nets of its four refresh groups as inputs.
+* Drivers: four more groups with the enable tied high, shared by both OTAs:
+  gate-side switches on the early phases and output-side gates on P1L and
+  P2L, so the gate-side plates open first. OTA2 takes them crossed.
 * Phase table: the refresh runs in every half-cycle of every cycle, including
   the hold and cycle 0, independent of the enables.
 * Each output carries about 0.075 pF from CS and CP in both halves and about
   0.06 pF more in its joining half.
 * Power-up: the refresh is counted from the moment the bias is valid, which
-  ``bias_start`` puts at no more than 5 us (16 cycles). With CR1 / (CS + CR1)
-  at 0.45 the error shrinks by about 0.55 a cycle, so the common mode is
-  within 2 mV after about 13 more cycles, 29 in all, inside the 32-cycle hold.
-  If the power-up bench shows more than 28, the hold is lengthened.
+  ``bias_start`` puts at no more than 5 us (16 cycles). The error shrinks by
+  about 0.55 a cycle, so a sense gate that starts 0.5 V off is within 1 mV
+  (2 mV at the output) after about 11 more cycles, 27 in all, inside the
+  32-cycle hold. A power-up bench (``cm_startup``: supply ramp from 0 V at
+  ss_cold, tt and ff, clock running, RST_N released at the start of the ramp)
+  prints the cycle after which each output common mode stays within 2 mV.
+  If it shows more than 28, the hold is lengthened.
 * A clock stop longer than 1 ms must be followed by RST_N, because the sense
   gates leak with the clock stopped.
-* Benches: the AC decks get a bench-only DC path of 1 TOhm from each sense
-  gate to a controlled source of VSB + (OUT - VCM)/2 taken from the real
-  nodes, and the CM loop is analysed in the switch state with the lower
-  sense gain. Every transient bench with an OTA runs the refresh from a
-  supply ramp for at least 16 cycles before the event it judges, and
-  ``ota_cm_err`` is read from a transient with the phases running.
-  ``open_order`` covers the refresh groups, and P1L and P2L never overlap.
+* Benches: every block bench with an OTA gets a bench-only DC path of
+  1 TOhm from each sense gate to a controlled source of VSB + (OUT - VCM)/2
+  taken from the real nodes. It sets the operating point and, with a time
+  constant of about 0.3 s, moves a gate by well under 1 uV in a bench's few
+  microseconds. The CM loop is analysed in both switch states. Transient
+  block benches start from that operating point and run at least 6 refresh
+  cycles before the event they judge, and ``ota_settle`` steps OTA1 at the
+  start of its joining half (phi2). The ``adc`` bench, which starts from a
+  supply ramp with ``uic``, runs the refresh for the cycle count that
+  ``cm_startup`` gives before its preparatory conversion. Every transient
+  bench prints the output common mode at the judged event. ``ota_cm_err`` is
+  read from a transient with the phases running, with a mid-scale and a
+  full-scale pattern, and over the 40 mismatch samples at ss_cold.
+  ``open_order`` covers the refresh groups (gate-side before output-side by
+  at least 1 ns), and ``ota_stab`` prints VSB and the saturation margin of
+  every sense device and tail with the outputs at 0.30 and 0.80 V (at least
+  40 mV).
 
-The change has not been reviewed in this form, and nothing of it is built.
+The third review found no fault in the divider itself, and its fixes to the
+switch timing, the benches and the stated figures are in the text above.
+Nothing of the change is built yet.

@@ -5,11 +5,12 @@ The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below comes with the case that
 showed it. A second reading of the plan added cases 11 to 13, and a review of
 the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from the
-first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``) and
-cases 31 to 39 from the second, worked on paper by hand calculation; the
+first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``),
+cases 31 to 39 from the second and 40 to 47 from the third, worked on paper by hand calculation; the
 change is not built yet, and their fixes are in its present text. Where a
-later case changes the fix of an earlier one (cases 25 and 29 by 33 and 37),
-the later one stands. Each line says how the
+later case changes the fix of an earlier one (cases 25 and 29 by 33 and 37, 33 by 40),
+the later one stands. The third review also asked whether the gain boosters
+fit the specification's plain folded cascodes, which case 19 answers. Each line says how the
 design answers it and which bench, row or test covers it now.
 
 .. list-table::
@@ -439,3 +440,77 @@ design answers it and which bench, row or test covers it now.
        and low for 1 ms each; the layout section names the divider
        capacitors and switches.
      - the clock-stop target of case 30.
+   * - 40
+     - Transient benches were to run the refresh for 16 cycles from a supply
+       ramp, while the bias alone may take 16 cycles at ss_cold, so a bench
+       would judge with the common mode still moving. The ramp would also add
+       25 to 45 % to every ``adc`` run, and ``ota_settle`` could not keep to
+       a minute.
+     - a row judged in the wrong state; CPU budget
+     - Block benches start from an operating point set by the bench-only
+       1 TOhm path of case 38, which acts only at DC (about 0.3 s), and run at
+       least 6 refresh cycles before their event. Only ``adc`` and
+       ``cm_startup`` start from a ramp, and ``adc`` runs the cycle count that
+       ``cm_startup`` gives before its preparatory conversion.
+     - every transient bench prints the output common mode at its event;
+       CPU time of each run.
+   * - 41
+     - The power-up estimate (29 cycles) already exceeded the revised change's
+       own trigger (28), and no bench measured it. Counted again, a gate that
+       starts 0.5 V off needs about 11 cycles after the bias, 27 in all.
+     - hold length unproven
+     - ``cm_startup``: supply ramp from 0 V at ss_cold, tt and ff with the
+       clock running and RST_N released at the start; the hold is tied to its
+       result.
+     - ``cm_startup`` (at most 28 cycles to 2 mV).
+   * - 42
+     - All six refresh switches of a side opened together, so the output-side
+       gate's channel charge reached the floating sense gate, a
+       pattern-dependent common-mode shift of 0.5 to 2 mV.
+     - ``ota_cm_err`` margin
+     - Gate-side switches run on the early phases and output-side gates on
+       the late ones, so the gate side opens first, as top plates do.
+     - ``open_order`` over the refresh groups (at least 1 ns);
+       ``ota_cm_err`` with mid-scale and full-scale patterns.
+   * - 43
+     - The sense device's gate (10 to 20 fF) makes the speed gain 0.47 to 0.49
+       against 0.5 at DC, so each gate wanders 5 to 9 mV from its DC value;
+       with 1 % ratio errors on one side the mean moves 0.6 to 1.3 mV at the
+       output.
+     - claim wrong; 1 to 2 mV of margin
+     - CP is reduced by the extracted gate capacitance, the gates sit on the
+       top plates and the two dividers are placed side by side; the claim is
+       reworded.
+     - ``ota_stab`` prints each side's gain in both switch states against
+       the DC gain.
+   * - 44
+     - A sense gain of 0.5 doubles every error at the gates at the output: a
+       pair offset of 3 mV (one sigma) gives about 4.2 mV of output common
+       mode.
+     - ``ota_cm_err`` margin
+     - The pairs are sized for at most 2 mV (one sigma).
+     - ``ota_cm_err`` over 40 mismatch samples at ss_cold.
+   * - 45
+     - The VSB window was only printed, its low edge was 60 mV pessimistic, no
+       ff value was given, and at 0.78 V the high sense device kept only
+       50 mV at ss_cold.
+     - margin
+     - VSB about 0.75 V at ss_cold, 0.68 V at tt and 0.65 V at ff, with the
+       degeneration drop counted; the window is 0.67 to 0.83 V at ss_cold.
+     - ``ota_stab`` with the outputs at 0.30 and 0.80 V: saturation margin
+       of every sense device and tail at least 40 mV.
+   * - 46
+     - OTA1's timed transfers (cycle 2, t2, t6) all fall in its joining half,
+       where it carries 0.1375 pF per side rather than 0.075 pF, about 7 ns
+       of settling.
+     - ``ota_settle`` margin
+     - ``ota_settle`` steps OTA1 at the start of its joining half.
+     - ``ota_settle`` at every corner.
+   * - 47
+     - In reference mode with C5/C2 0.1 % low the residue overranges and the
+       sense gate rises up to 0.23 V above VSB (1.005 V at ss_cold), where the
+       pairs steer fully. The decisions keep their sign and the code stays
+       1023.
+     - a claim too wide
+     - The change limits its swing claim to in-range outputs.
+     - ``tm_ref`` at ss_cold.
