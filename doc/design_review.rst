@@ -4,14 +4,15 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had only the
 specification and the plan, and each finding below comes with the case that
 showed it. A second reading of the plan added cases 11 to 13, and a review of
-the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from the
-first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``),
-cases 31 to 39 from the second and 40 to 47 from the third, worked on paper by hand calculation; the
-change is not built yet, and their fixes are in its present text. Where a
-later case changes the fix of an earlier one (cases 25 and 29 by 33 and 37, 33 by 40),
-the later one stands. The third review also asked whether the gain boosters
-fit the specification's plain folded cascodes, which case 19 answers. Each line says how the
-design answers it and which bench, row or test covers it now.
+the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from
+the first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``),
+cases 31 to 39 from the second and 40 to 47 from the third, worked on paper by
+hand calculation; the change is not built yet, and their fixes are in its
+present text. Where a later case changes the fix of an earlier one (cases 25
+and 29 by 33 and 37, 33 by 40), the later one stands. The third review also
+asked whether the gain boosters fit the specification's plain folded cascodes,
+which case 19 answers. Each line says how the design answers it and which
+bench, row or test covers it now.
 
 .. list-table::
    :header-rows: 1
