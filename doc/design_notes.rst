@@ -247,9 +247,9 @@ Operating point of the whole converter
    stopped there with a time step too small. The ``adc`` bench holds the
    phi2 enables of auto-zero and of the C1 and C3 plate resets high for the
    first 30 ns through a bench-only OR with a power-on pulse, so the operating
-   point has no floating node and converges at tt and ss. CI still runs this
-   start, because the ramped starts below are either too slow for CI or not
-   yet robust.
+   point has no floating node and converges at tt and ss. The ``adc`` bench
+   used this start until the ramped start below stopped failing on clock
+   edges.
 
 Sequencer counting two edges for one
    After the plate fix, codes came out 0 and the second DONE came two cycles
@@ -282,7 +282,9 @@ Start of the whole converter at ss_cold and ff
    with a time step too small on the first rising clock edge after the
    forced state (tt -0.2065 V, ss_cold -0.2065 V at 5.016 us, ss_cold
    -0.4634 V at 5.954 us; trouble with node VG of the bias at tt). The
-   commit was reverted, and CI keeps the operating-point start.
+   commit was reverted. The stops came from a breakpoint that the clock
+   source loses (see the stops on the first rising clock edge below), and with
+   that fixed the ``adc`` bench starts from the ramp again.
 
 Codes of 0 at ss_cold after the ramped start
    With the clock started at 1.5 us, the bench of commit f6b4c70 (extracted
@@ -328,7 +330,9 @@ Time step too small during start-up
    at three, but stopped on that edge in three of eleven CI runs (see the
    start at ss_cold and ff above). Which runs stop depends on the input and
    on the exact clock timing, so a handful of passing runs proves little.
-   The Newton failure on that edge is not understood yet.
+   The edge itself is the cause: the clock source loses its breakpoint at the
+   end of each rising edge, and the first step then spans the whole edge (see
+   the stops on the first rising clock edge below).
 
 Stops on a clock edge at tt
    Two unseen DC inputs at tt stopped with "timestep too small" on a CLK edge
@@ -339,7 +343,176 @@ Stops on a clock edge at tt
    advances Icarus once a time point has been accepted, so a rejected point
    does not clock the sequencer either. The stop goes with reltol 1e-4 (see
    the start-up note). ``make sweep`` converts 19 DC inputs and both test
-   modes at tt and ss_cold to cover it.
+   modes at tt and ss_cold to cover it. The stop at 35.25 periods was on a
+   rising edge and fits the lost breakpoint of the next entry. The other two
+   were on falling edges, where the clock source kept its breakpoints in the
+   runs read for that entry; its fix marks falling edges as well.
+
+Stops on the first rising clock edge after the forced state
+   The ramped start of commit f6b4c70 stops the same way on today's cells
+   (run by hand to 5.3 to 6.3 us, extracted OTA and array): tt and ss_cold at
+   -0.2065 V stop at 5.015625 us, the start of the first rising CLK edge after
+   the forced state, and ss_cold at -0.4634 V stops at 5.95363 us, halfway up
+   the rising edge three cycles later. Each run reaches its stop in 35 to 70
+   CPU seconds, so every attempt below was a run of its own.
+
+   At the stop, ngspice rejects 13 attempts, each an eighth of the one before,
+   down to 1.25e-20 s, and each one ends after 101 Newton iterations (1313
+   for the last time point). The count does not move with ``itl4=50``,
+   because ngspice raises the transient iteration limit to 100 anyway.
+   Thirteen cuts down to the minimum step of 1e-19 s mean that the first
+   attempt was between 0.86 and 6.9 ns long, while the clock edge lasts 1 ns.
+   With ``set ngdebug`` the ss_cold run at -0.2065 V shows the first attempt:
+   KLU's refactor meets a zero pivot, and after the full factor the solution
+   is NaN already at the first node checked.
+
+   Two things come together:
+
+   * The pulse source sets its breakpoints one at a time, each when the
+     previous one is accepted. At the start of a rising edge it takes the time
+     since its delay modulo the period. Repeating its arithmetic on the
+     accepted times of these runs, the remainder comes out a few 1e-22 s short
+     of a whole period at every rising edge after the first, so the source
+     takes the edge for the end of the previous period and sets no breakpoint
+     at the end of the edge. With no breakpoint 1 ns ahead, the first step
+     after the edge starts is a tenth of the step before it, and after the
+     quiet 150 ns that follow the forced state that step is the 10 ns
+     maximum. One 1 ns step then takes CLK from 0 to the full supply.
+   * A failed Newton step is not recovered by a shorter one. As far as
+     ngspice's source shows, a rejected step leaves its last iterate as the
+     starting point of the next attempt, and the PSP and r3_cmc models, which
+     run through OSDI, evaluate at those node voltages, where the built-in
+     models predict from the last accepted point. Once one attempt has
+     diverged, every shorter one fails too, down to 1e-20 s.
+
+   Most edges survive the long first step: Newton converges, the truncation
+   error rejects the point, and the edge goes on in steps of 5 to 13 ps. The
+   -0.2065 V runs stop because the whole-edge step diverges. At -0.4634 V the
+   first step was 72 ps, the next two doubled it, and the step after them,
+   from halfway up the edge across the input inverter's threshold, failed.
+
+   The same edge passes when anything else bounds that first step, and
+   changes that leave it alone do not help. Every run below is the bench of
+   commit f6b4c70 on today's cells, changed only as the first column says.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Runs
+        - Outcome
+      * - none
+        - tt and ss_cold at -0.2065 V, ss_cold at -0.4634 V
+        - all three stop as in CI
+      * - ``itl4=50``
+        - ss_cold, -0.2065 V
+        - stops, with the same counts
+      * - SPARSE in place of KLU
+        - tt and ss_cold at -0.2065 V, ss_cold at -0.4634 V
+        - both ss_cold runs pass, tt stops as before
+      * - gear integration
+        - tt and ss_cold at -0.2065 V
+        - both pass the edge
+      * - ``xmu=0.4`` (damped trapezoidal)
+        - tt and ss_cold at -0.2065 V
+        - ss_cold passes, tt stops as before
+      * - 1 ns maximum step
+        - tt, -0.2065 V
+        - passes, with 3.3 times the time points up to the edge
+      * - clock start moved by +1 fs, +3 fs and -1 fs
+        - tt, -0.2065 V
+        - all three stop at the same edge
+      * - stop time at 5.0157, 5.016, 5.017 and 5.02 us
+        - tt, -0.2065 V
+        - all pass the edge, whose first step is then bounded by the stop
+      * - stop time at 5.03, 5.04, 5.05, 5.1 and 5.2 us
+        - tt, -0.2065 V
+        - all stop, with the history up to the edge identical bit for bit
+
+   SPARSE and xmu change the step history enough to move the outcome but do
+   not remove the hazard, so neither the solver nor trapezoidal ringing is
+   the cause, although the drivers of AZ and SCM do ring from point to point
+   under trapezoidal integration. At the -0.2065 V stops nothing moves before
+   the failing step except CLK, so the forced state 150 ns earlier, the
+   enables' bridges and the single-threshold bridge are not involved. The
+   node in "trouble with node xcore.xbias.vg" is only the first node of the
+   matrix that fails on the last attempt.
+
+   The bench now adds the missing breakpoints: a second pulse source, which
+   drives a resistor and nothing else, starts a ramp at the middle of every
+   clock edge. The first step of an edge is then 50 ps, and the step restarts
+   at the threshold crossing. Over three cycles at ss_cold it adds 4 % of time
+   points.
+
+   With the marker, hand runs of the bench that stop 12 cycles after the
+   reset release passed every edge at all four corners of the lock, 16 runs
+   a corner (extracted OTA and array):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Points
+        - Inputs
+      * - the rows' DC inputs, TM 00
+        - -0.4634, -0.2065, +0.0034 and +0.4575 V
+      * - the test modes
+        - +0.3 V shorted (TM 01), -0.3 V reference (TM 10)
+      * - clock and reset release a quarter and half a period later
+        - -0.2065 and -0.4634 V
+      * - inputs that no row names
+        - -0.49, -0.3, -0.1, +0.0004, +0.2504 and +0.49 V
+
+   All 64 runs reached their stop time, and in each the preparatory
+   conversion ended with DONE at 5.645 to 5.647 us, or a quarter or half a
+   period later with the moved clock. A run took 137 to 232 CPU seconds.
+
+   Whole conversions of the fixed bench, one ``signoff sim
+   signoff/caudal-cycle.toml adc --corner C --at tm=0 --at vin=X`` each on the
+   uncommitted change to commit 28cf4a5 (extracted OTA and array, four runs
+   sharing the machine):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, input
+        - Code (ideal)
+        - Opening margin (ns)
+        - Time points
+        - CPU seconds
+      * - tt, +0.0034 V
+        - 514 (515)
+        - 0.092
+        - 32,116
+        - 1004
+      * - tt, -0.4634 V
+        - 35 (37)
+        - 0.092
+        - 32,124
+        - 1038
+      * - ss_cold, +0.0034 V
+        - 513 (515)
+        - 0.142
+        - 32,000
+        - 1031
+      * - ss_cold, -0.4634 V
+        - 34 (37)
+        - 0.145
+        - 31,983
+        - 1071
+
+   A conversion takes 17 to 18 CPU minutes, well inside the bench's limit of
+   90 minutes.
+   The tt codes are those of the operating-point start in CI. The ss_cold
+   code for -0.4634 V misses the 2 LSB of ``adc_dc`` (next entry).
+
+Code 34 at ss_cold for -0.4634 V
+   The first whole conversion at ss_cold with the ramped start (above) gave
+   34 for -0.4634 V, 3 LSB below the ideal 37 and 1 LSB outside ``adc_dc``.
+   The same input gives 35 at tt and ss, and +0.0034 V gives 513 at ss_cold
+   against 514 at tt, so the error grows toward the low end in the cold,
+   where the OTA output common mode is 16 to 44 mV low. It is likely the gain
+   error of the ends (see the codes at the ends of the range below) on top of
+   the open CMFB fault at ss_cold, but it is not traced and not fixed.
 
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a

@@ -46,9 +46,10 @@ no figure comes from it.
 
 ### Whole converter on transistors
 
-One conversion per input, with the sequencer in d_cosim. The run starts from
-an operating point with a preparatory conversion in reference mode, so the
-judged conversion auto-zeroes from full-scale outputs.
+One conversion per input, with the sequencer in d_cosim. A preparatory
+conversion in reference mode comes first, so the judged conversion
+auto-zeroes from full-scale outputs. In the CI run above the bench still
+started from an operating point.
 
 | Input (differential) | TM | Ideal code | tt | ss |
 |---|---|---|---|---|
@@ -66,12 +67,14 @@ outside the ideal codes, where the first cut was exact. The shift is a gain
 error of about +0.4 % that came with this revision (half of R1 in rsil, the
 drawn OTA and array, the sized drivers) and is not traced yet. At ss_cold
 and ff the operating point of the whole converter does not exist, so those
-rows stand in `signoff/pending`. The ramped-start bench `adc_ramp` (outside
-CI) converts there, one input each, exact (ss_cold +0.0034 V to 515, ff
--0.4634 V to 37, schematics with the first-cut bias), but takes about an hour
-of CPU a run. A faster ramped start for the CI bench converted at every corner
-by hand on the drawn cells, but stopped on a clock edge in three of eleven CI
-runs and was reverted (`doc/design_notes.rst`).
+rows stand in `signoff/pending`. The `adc` bench therefore now starts from a
+supply ramp with the clock held low for 4 us. Its earlier stops on clock
+edges came from a breakpoint that ngspice's pulse source loses, which the
+bench now sets itself (`doc/design_notes.rst`). CI has not run this bench
+yet. By hand it passed the start at all four corners for 16 points each, and
+`signoff sim` converted +0.0034 V and -0.4634 V to 514 and 35 at tt and to
+513 and 34 at ss_cold, in 17 to 18 CPU minutes a conversion. The 34 is
+3 LSB from ideal, outside the 2 LSB of `adc_dc`, and is not traced yet.
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
