@@ -449,26 +449,119 @@ Codes at the ends of the range 2 LSB outward
    982 against 37, 300, 515 and 980, at tt and at ss, where the first cut was
    exact. That is a gain error of about +0.4 % on top of the offset above. It
    came with this revision (half of R1 in rsil, the drawn OTA and array, the
-   sized drivers), and the rows are met with no margin left. Not traced yet;
-   the top plates of the array couple to each other by up to 49 fF where
-   their straps run side by side, which a reference-refreshing loop does not
-   cancel, and that is the first place to look.
+   sized drivers), and the rows are met with no margin left.
 
    Reading one conversion at each corner (A1, A2, the summing nodes, VCMI, Q
    and DONE at the end of every half-cycle, the ramped start of commit
-   f6b4c70 run by hand, extracted OTA and array) shows the loop working as planned. The
-   residues stay within +-0.5 V, VCMI sits at 0.30 to 0.32 V, DONE follows
-   the last decision and the OTA common mode stays within 4 mV of VCM except
-   at ss_cold, where it is 16 to 44 mV low. That is worse than the -26 mV
-   that ``ota_stab`` reads for ``ota_cm_err``, and the difference is not
-   traced yet. The reference
-   that A1 holds at the start of each bit falls by about 0.5 % a bit at
-   every corner, from 0.4985 V to 0.477 V at tt, 0.469 V at ss, 0.471 V at
-   ss_cold and 0.474 V at ff over the conversion. A loss that does not follow
-   the corner is a capacitance ratio, not the OTA gain (about 0.04 % a
-   transfer at 70 dB), so the refresh loop's gain is about 0.995, which
-   points at the same coupling between top plates. The model will carry
-   this gain as a fitted parameter.
+   f6b4c70 run by hand, extracted OTA and array) shows the loop working as
+   planned. The residues stay within +-0.5 V, VCMI sits at 0.30 to 0.32 V,
+   DONE follows the last decision and the OTA common mode stays within 4 mV of
+   VCM except at ss_cold, where it is 16 to 44 mV low. That is worse than the
+   -26 mV that ``ota_stab`` reads for ``ota_cm_err``, and the difference is
+   not traced yet. The reference that A1 holds at the start of each bit falls
+   by about 0.5 % a bit at every corner, from 0.4985 V to 0.477 V at tt,
+   0.469 V at ss, 0.471 V at ss_cold and 0.474 V at ff over the conversion.
+
+   A loss that is the same in every transfer cancels, because the residue and
+   the reference take the same two passes. What does not cancel is a path
+   that puts a share of one into the other. We found two such paths, one in
+   the array and one in the OTA, with two tools. The bench ``refresh_gain``
+   (``signoff/refresh/``, outside CI) runs the loop of adc_core without the
+   comparator, from the extracted OTA and array, with the drivers and the
+   sequencer but with the phases from sources, for the first two bits with a
+   fixed decision, in about 4 CPU minutes. ``scripts/refresh_charge.py``
+   solves the phase table as charge conservation on the extracted array
+   netlist (ideal switches and OTAs), so one parasitic at a time can be
+   taken out. It takes a few seconds.
+
+   Every switched top plate (C1, C3, C5) is either at VCMI or on a summing
+   node at the instants that count, sampling and the end of a transfer, so a
+   coupling between top plates moves no charge while both ends are held. The
+   trouble is the time between the phases, when C1, C3 and C5 float with both
+   plates open. A floating capacitor whose bottom plate couples to an OTA
+   output and whose top plate couples to a summing node is a path from that
+   output to that summing node. In the array as drawn in commit 28cf4a5 the
+   top straps and the top buses of different capacitors ran side by side at
+   4 um pitch, and so did the bottom ones:
+
+   ===============================  ===========  ===============================
+   Coupling (extracted)             fF           Edges of 37 and 980 without it
+   ===============================  ===========  ===============================
+   C3T_N to S2P (C4T_P)             48.8         +1.20, +1.02 LSB
+   C3B_N to A2P (C4B_P)             27.5         +1.14, +1.08 LSB
+   C3T_P to S2P                     19.0         +0.40, +0.18 LSB
+   C3B_P to A2P                     15.2         +0.32, +0.35 LSB
+   C5B_N to A1P (C2B_P)             7.1          -0.37, +0.35 LSB
+   C5T_N to S1P (C2T_P)             22.0         -0.30, +0.29 LSB
+   C1T_N to C3T_P                   17.2         -0.34, 0.00 LSB
+   ===============================  ===========  ===============================
+
+   The last column is how far each code edge moves when that one coupling is
+   removed in the model. Taking out all top-to-top couplings, or all
+   bottom-to-bottom ones, brings every edge within 0.02 LSB, so the error
+   needs both plates of a floating capacitor. Step by step:
+
+   * C3 samples A1 in t1 and floats until t2. While C4 is reset in the first
+     half of t2, A2P falls by half the residue, the floating C3 of side N
+     follows through its bottom plate, and its top plate pulls S2P through
+     the 48.8 fF. When C3 is switched onto S2N for the transfer, that charge
+     stays on S2P, so the reference copy on A2 becomes k3·V plus a share of
+     the residue.
+   * C1 samples A2 in t3 and floats until t6. The C4 reset in t4 and the
+     transfer in t5 move A2, and the floating C1 of side N passes a share of
+     it into S2N (21.3 fF) and into the top plate of C3 of side P (17.2 fF)
+     while the next residue is formed.
+   * C5 floats from the second half of t4 to t2, apart from its reset. The C2
+     reset and the transfer in t6 move A1 from the partial residue to the new
+     reference, and C5 of side N passes a share of that step into S1P
+     (22.0 fF). The sign of the share follows the decision.
+
+   In the model the array alone, with ideal OTAs, moves the edges of 37 and
+   980 by -1.44 and -1.63 LSB and makes the refresh gain depend on the
+   decision, 0.998 to 1.002 a bit.
+
+   The fix is in ``layout/caparray.tcl``. Each top group now has a VSS track
+   on TopMetal2 between the switched capacitors and the summing node (C3P C3N
+   VSS C4P, C1P C1N VSS C4N, C5P C5N VSS C2P C2N), and the top straps have a
+   VSS strap on TopMetal1 between the pairs of different capacitors. The VSS
+   tracks are tied to the ring at rows 0 and 7 and to every VSS strap. A top
+   stub now ends at its own track rather than crossing the whole group. The
+   P and N straps of one capacitor stay side by side, which costs 0.07 LSB at
+   most in the model. The bottom side is unchanged, because cutting one plate
+   of the path is enough. The middle groups need five tracks, so the column
+   pitch grew from 65.4 to 69.4 um and the cell from 482 x 258 um to 510 x
+   276 um. The largest coupling left between different capacitors' top plates
+   is 2.9 fF (C3T_N to S2P).
+
+   ======================================  ===============  ===============
+   Figure, tt                              Commit 28cf4a5   Shielded tops
+   ======================================  ===============  ===============
+   refresh_gain, -0.4634 V, bits 0 and 1   0.9935, 0.9951   0.9956, 0.9957
+   refresh_gain, +0.4575 V, bits 0 and 1   0.9916, 0.9934   0.9955, 0.9956
+   Model, ideal OTA, edges of 37 and 980   -1.44, -1.63     -0.09, -0.09
+   Model, gain 7000, 2.3 fF from G to A    -0.75, -2.31     +0.60, -0.77
+   ======================================  ===============  ===============
+
+   The refresh_gain figures are A1 before bit 1 over A1 before bit 0, and
+   before bit 2 over before bit 1 (``signoff sim
+   signoff/refresh/caudal-cycle-refresh.toml refresh_gain --corner tt --at
+   vin=-0.4634 --at b=0``, and +0.4575 with b=1, extracted OTA and array).
+   With the shields the refresh gain no longer depends on the decision. The
+   ``cap_ratio`` row reads 0.0038 % at tt as before, and the stretch row with
+   mismatch 0.1015 % in its worst sample (one of 30 above 0.1 %). The kit's
+   KLayout deck (``run_drc.py``, density rules left out) finds no violation,
+   and netgen matches the layout in ``signoff extract``.
+
+   The loss of 0.44 % a bit that is left comes from the OTA. Its extracted
+   layout couples each input to the output of the same side by 2.3 fF
+   (INP to OUTP, INN to OUTN). During a C2 or C4 reset the gate behind CO1 or
+   CO2 floats, so it keeps a share of the output value from before the reset,
+   and the next transfer carries about 0.17 % of that old value. With this
+   coupling and a gain of 7000 the model gives a refresh gain of 0.9959 to
+   0.9961 on the shielded array, close to the bench, and leaves +0.60 and
+   -0.77 LSB at the edges of 37 and 980, a gain error of about +0.13 %. Not
+   fixed. It needs the OTA's input wiring shielded from its outputs, or the
+   same coupling added to the output of the other side.
 
 A conversion past the bench's time limit in CI
    In the same run -0.2065 V at tt had not finished after 45 minutes with

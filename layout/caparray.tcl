@@ -17,12 +17,13 @@ delete
 # Unit geometry (um): Metal5 bottom plate and TopMetal1 top plate half sizes
 set plate 9.7
 set top 8.9
-set pitch_x 65.4
+set pitch_x 69.4
 set pitch_y 23.4
 
 # Bottom buses keep 8 um from the plates, and top buses 8.5 um from the plates and from
 # the bottom buses in the same channel. Magic's fringe extraction reaches 8 um, so no
-# bus adds capacitance across the plates of its own capacitor.
+# bus adds capacitance across the plates of its own capacitor. The widest top group, five
+# tracks over 18 um, sets the column pitch.
 set margin 8.0
 set clearance 8.5
 
@@ -31,7 +32,6 @@ set top_pitch 4.0
 set top_width 2.0
 set bottom_pitch 2.0
 set bottom_width 1.0
-set group_top 14.0
 set group_bottom 7.0
 
 proc rect {layer x0 y0 x1 y1} {
@@ -75,12 +75,17 @@ proc columns {points} {
     return $tracks
 }
 
-# Track order in each column's groups, counted from the unit outward
+# Track order in each column's groups, counted from the unit outward. In the top groups a
+# VSS track parts the switched top plates (C1, C3, C5) from the summing nodes (C2, C4 tops).
+# A switched capacitor floats with both plates open between its phases, and its bottom plate
+# couples to the OTA outputs; any coupling of its top plate to a summing node then closes a
+# path from an output to a summing node that the refresh does not cancel.
 set column_nets {
-    {C3P C4P C3N}
-    {C1P C1N C4N}
-    {C5P C5N C2P C2N}
+    {C3P C3N VSS C4P}
+    {C1P C1N VSS C4N}
+    {C5P C5N VSS C2P C2N}
 }
+proc bottom_nets {fx} { return [lsearch -all -inline -not [lindex $::column_nets $fx] VSS] }
 
 # Units
 for {set column 0} {$column < 8} {incr column} {
@@ -103,11 +108,13 @@ for {set qx 0} {$qx < 6} {incr qx} {
         set cap [capacitor $qx $qy]
         set k [lsearch [lindex $column_nets $fx] $cap]
 
-        set start [expr {$x + $outward * $top}]
-        set end [expr {$x + $outward * ($plate + $clearance + $group_top)}]
-        rect m6 [expr {min($start, $end)}] [expr {$y - 1.0}] [expr {max($start, $end)}] [expr {$y + 1.0}]
+        # top stub ends at its own track, so it passes under as few other tracks as possible
         set track [expr {$x + $outward * ($plate + $clearance + $top_width / 2.0 + $k * $top_pitch)}]
+        set start [expr {$x + $outward * $top}]
+        set end [expr {$track + $outward * $top_width / 2.0}]
+        rect m6 [expr {min($start, $end)}] [expr {$y - 1.0}] [expr {max($start, $end)}] [expr {$y + 1.0}]
         dict lappend top_buses [top_net $cap] [list $track $y]
+        set k [lsearch [bottom_nets $fx] $cap]
 
         # Bottom stubs sit 3 um above the unit centre in the west half and 3 um below it
         # in the east half, so the two middle columns pass each other in the shared
@@ -128,14 +135,24 @@ for {set qx 0} {$qx < 6} {incr qx} {
     }
 }
 
-# Top straps on TopMetal1 north of the array, where the summing-node switches sit
+# Top straps on TopMetal1 north of the array, where the summing-node switches sit; a VSS
+# strap runs between the pairs of different capacitors
 set north [expr {[cy 7] + $plate + 4.0}]
 set strap_order {C5P C5N C2P C2N C1P C1N C3P C3N C4P C4N}
+set top_order {C5P C5N VSS C2P C2N VSS C1P C1N VSS C3P C3N VSS C4P C4N}
 set labels [dict create]
+set shield_ys {}
+set west {}
+set east {}
 set t 0
-foreach cap $strap_order {
-    set net [top_net $cap]
+foreach cap $top_order {
     set y_strap [expr {$north + $top_width / 2.0 + $t * $top_pitch}]
+    incr t
+    if {$cap eq "VSS"} {
+        lappend shield_ys $y_strap
+        continue
+    }
+    set net [top_net $cap]
     set tracks [columns [dict get $top_buses $net]]
     set xs [lsort -real [dict keys $tracks]]
     foreach x $xs {
@@ -150,7 +167,30 @@ foreach cap $strap_order {
     set x1 [expr {[lindex $xs end] + 1.0}]
     rect m6 $x0 [expr {$y_strap - 1.0}] $x1 [expr {$y_strap + 1.0}]
     dict set labels $net [list m6 $x0 [expr {$y_strap - 1.0}] [expr {$x0 + 2.0}] [expr {$y_strap + 1.0}]]
-    incr t
+    lappend west $x0
+    lappend east $x1
+}
+set stack_top [expr {$north + $t * $top_pitch}]
+
+# VSS straps over the width of the stack
+set x0 [tcl::mathfunc::min {*}$west]
+set x1 [tcl::mathfunc::max {*}$east]
+foreach y $shield_ys {
+    rect m6 $x0 [expr {$y - 1.0}] $x1 [expr {$y + 1.0}]
+}
+
+# VSS track of each top group, from the ring's south row to the top of the stack. It is tied
+# to the ring links of rows 0 and 7 and to every VSS strap.
+for {set qx 0} {$qx < 6} {incr qx} {
+    set x [cx [expr {$qx + 1}]]
+    set outward [expr {$qx <= 2 ? -1 : 1}]
+    set fx [expr {min($qx, 5 - $qx)}]
+    set k [lsearch [lindex $column_nets $fx] VSS]
+    set track [expr {$x + $outward * ($plate + $clearance + $top_width / 2.0 + $k * $top_pitch)}]
+    rect m7 [expr {$track - $top_width / 2.0}] [expr {[cy 0] - 1.0}] [expr {$track + $top_width / 2.0}] $stack_top
+    foreach y [concat [list [cy 0] [cy 7]] $shield_ys] {
+        center via6 $track $y 2.0 2.0
+    }
 }
 
 # Bottom straps on Metal5 south of the array
