@@ -341,6 +341,17 @@ Stops on a clock edge at tt
    the start-up note). ``make sweep`` converts 19 DC inputs and both test
    modes at tt and ss_cold to cover it.
 
+   With the shielded array of commit 8a98792 the same stop ended both
+   conversions that were run at tt (``signoff sim signoff/caudal-cycle.toml
+   adc --corner tt --at vin=...``): -0.4634 V at 16.48 us (52.75 periods, a
+   falling CLK edge in t2 of bit 7, after 838 CPU seconds) and +0.4575 V at
+   17.89 us (57.25 periods, a rising edge in t1 of bit 8, after 809 CPU
+   seconds), each with 1212 iterations on the last time point. The array of
+   commit 28cf4a5 converted both inputs in CI with the same deck. Most
+   likely the new netlist moves the time points onto an edge where the known
+   stop strikes, but that was not checked. Not fixed. The adc rows of CI can lose their values at any input until
+   the stop itself is found.
+
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
    conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``
@@ -551,6 +562,26 @@ Codes at the ends of the range 2 LSB outward
    mismatch 0.1015 % in its worst sample (one of 30 above 0.1 %). The kit's
    KLayout deck (``run_drc.py``, density rules left out) finds no violation,
    and netgen matches the layout in ``signoff extract``.
+
+   The adc bench of CI stopped on a clock edge at tt with the shielded array
+   (see Stops on a clock edge at tt), so the whole conversions were run on
+   the ramped-start bench (``signoff sim
+   signoff/sweep/caudal-cycle-sweep.toml adc_ramp --corner tt --at tm=0
+   --at vin=...``, extracted OTA and array), with both arrays:
+
+   ==========  =====  ==============  =============  ================
+   Input       Ideal  Commit 28cf4a5  Shielded tops  CPU, shielded
+   ==========  =====  ==============  =============  ================
+   -0.4634 V   37     36              36             2041 s
+   +0.4575 V   980    982             981            2032 s
+   ==========  =====  ==============  =============  ================
+
+   The shields moved the top end by one code and left the bottom end at 36,
+   where the CI bench had read 35 with the old array. The runs of commit
+   28cf4a5 took 2227 and 2186 CPU seconds. Power read 0.871 mW and the
+   opening margin 0.092 ns in all four runs. The model with the OTA coupling
+   below gives 36 and 981 for the shielded array, and 38 and 982 for the old
+   one, so it does not account for the old array's bottom end.
 
    The loss of 0.44 % a bit that is left comes from the OTA. Its extracted
    layout couples each input to the output of the same side by 2.3 fF

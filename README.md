@@ -61,10 +61,18 @@ judged conversion auto-zeroes from full-scale outputs.
 | Power (mW, limit 1.5) | | | 0.871 | 0.723 |
 | Opening margin of the top-plate groups (ns) | | at least 0 | 0.103 | 0.184 |
 
-Every code is within the specification's 2 LSB, but the ends now sit 2 LSB
-outside the ideal codes, where the first cut was exact. The shift is a gain
-error of about +0.4 % that came with this revision (half of R1 in rsil, the
-drawn OTA and array, the sized drivers) and is not traced yet. At ss_cold
+Every code is within the specification's 2 LSB, but the ends sit 2 LSB
+outside the ideal codes, where the first cut was exact. This gain error of
+about +0.4 % came with the drawn OTA and array. Two paths mix a share of the
+residue into the refreshed reference: floating capacitors of the array that
+coupled to a summing node, and the OTA's own coupling of 2.3 fF from each
+input to the output of its side. The array now has VSS shields between its
+top plates (commit 8a98792, after the run above). On the ramped-start bench at
+tt the ends read 36 and 981 with it, against 36 and 982 without. The OTA's
+share is open
+(`doc/design_notes.rst`, Codes at the ends of the range). With the shielded
+array the CI bench stopped on a clock edge at tt for both of those inputs, a
+known stop that has not been found yet. At ss_cold
 and ff the operating point of the whole converter does not exist, so those
 rows stand in `signoff/pending`. The ramped-start bench `adc_ramp` (outside
 CI) converts there, one input each, exact (ss_cold +0.0034 V to 515, ff
@@ -138,12 +146,19 @@ own by `signoff/caparray.toml`. Its 36 units (C1 to C4 of four units and C5 of
 two, both sides) fill a 6 x 6 core in common centroid, inside a ring of 28
 dummy units on VSS. Top plates leave on TopMetal2 toward the north edge, where
 the summing-node switches sit, and bottom plates on Metal4 toward the south
-edge. The cell measures 482 x 258 um.
+edge. A VSS track in each top group and a VSS strap between the top straps of
+different capacitors keep the switched top plates (C1, C3, C5) away from the
+summing nodes, because a floating capacitor that couples to both an OTA output
+and a summing node mixes the residue into the refreshed reference
+(`doc/design_notes.rst`, Codes at the ends of the range). The cell measures
+510 x 276 um.
 
 ![caparray](doc/caparray.png)
 
-From `signoff run -j 2 signoff/caparray.toml` on 2026-12-21, on the netlist
-that Magic extracts (capacitance only), with DRC clean and LVS matched.
+From `signoff sim signoff/caparray.toml caparray_ratio` at each corner on the
+shielded array of commit 8a98792, on the netlist that Magic extracts
+(capacitance only). The kit's KLayout deck finds no violation and netgen
+matches the layout.
 
 | Row | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
@@ -152,8 +167,8 @@ that Magic extracts (capacitance only), with DRC clean and LVS matched.
 The remaining error is C1 and C3 of side P, whose middle units are stacked in
 pairs and gain 0.077 fF across their plates. C5/C2 is exact on the extracted
 netlist. With the kit's MIM mismatch (stretch row cap_ratio_mismatch, 30
-samples at tt) the worst sample reaches 0.105 %, two samples exceed 0.1 %,
-and C5/C2 has a sigma of 0.052 % on side P and 0.032 % on side N.
+samples at tt) the worst sample reaches 0.1015 % and one sample exceeds 0.1 %,
+and C5/C2 has a sigma of 0.048 % on side P and 0.043 % on side N.
 
 The model rows and the rows that need them are open; `signoff/pending` lists
 each with its reason.
@@ -210,7 +225,7 @@ Longer runs stay outside CI, and their results are recorded in
 | `rtl/` | the sequencer |
 | `layout/` | Magic scripts of the drawn cells (ota, caparray) |
 | `benches/` | ngspice decks and SystemVerilog testbenches |
-| `scripts/` | measurement and netlist scripts (Tcl) |
+| `scripts/` | measurement and netlist scripts (Tcl), a charge model of the loop on the extracted array (Python) |
 | `flow/` | the sequencer's OpenROAD flow and its timing script |
 | `signoff/` | sign-off configurations, locked limits, the open items, and the outside-CI configurations |
 | `tests/` | own tests, their cases and the planted faults |
