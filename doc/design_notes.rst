@@ -348,6 +348,16 @@ Stops on a clock edge at tt
    were on falling edges, where the clock source kept its breakpoints in the
    runs read for that entry; its fix marks falling edges as well.
 
+   With the shielded array of commit 8a98792 the operating-point start
+   stopped the same way at tt for both ends (``signoff sim
+   signoff/caudal-cycle.toml adc --corner tt --at vin=...``): -0.4634 V at
+   16.48 us (52.75 periods, a falling CLK edge in t2 of bit 7) and +0.4575 V
+   at 17.89 us (57.25 periods, a rising edge in t1 of bit 8), each with 1212
+   iterations on the last time point. The array of commit 28cf4a5 converted
+   both inputs in CI with the same deck, so the new netlist only moved the
+   time points. These runs came before the bench set its own breakpoints on
+   every clock edge (next entry).
+
 Stops on the first rising clock edge after the forced state
    The ramped start of commit f6b4c70 stops the same way on today's cells
    (run by hand to 5.3 to 6.3 us, extracted OTA and array): tt and ss_cold at
@@ -514,17 +524,6 @@ Code 34 at ss_cold for -0.4634 V
    error of the ends (see the codes at the ends of the range below) on top of
    the open CMFB fault at ss_cold, but it is not traced and not fixed.
 
-   With the shielded array of commit 8a98792 the same stop ended both
-   conversions that were run at tt (``signoff sim signoff/caudal-cycle.toml
-   adc --corner tt --at vin=...``): -0.4634 V at 16.48 us (52.75 periods, a
-   falling CLK edge in t2 of bit 7, after 838 CPU seconds) and +0.4575 V at
-   17.89 us (57.25 periods, a rising edge in t1 of bit 8, after 809 CPU
-   seconds), each with 1212 iterations on the last time point. The array of
-   commit 28cf4a5 converted both inputs in CI with the same deck. Most
-   likely the new netlist moves the time points onto an edge where the known
-   stop strikes, but that was not checked. Not fixed. The adc rows of CI can lose their values at any input until
-   the stop itself is found.
-
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
    conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``
@@ -653,10 +652,11 @@ Codes at the ends of the range 2 LSB outward
    (``signoff/refresh/``, outside CI) runs the loop of adc_core without the
    comparator, from the extracted OTA and array, with the drivers and the
    sequencer but with the phases from sources, for the first two bits with a
-   fixed decision, in about 4 CPU minutes. ``scripts/refresh_charge.py``
-   solves the phase table as charge conservation on the extracted array
-   netlist (ideal switches and OTAs), so one parasitic at a time can be
-   taken out. It takes a few seconds.
+   fixed decision, in about 4 CPU minutes. A charge model of the
+   phase table on the extracted array netlist (ideal switches and OTAs, a
+   short script run by hand during the trace and not kept in the project)
+   lets one parasitic at a time be taken out. The real-number model will
+   carry these couplings as parameters.
 
    Every switched top plate (C1, C3, C5) is either at VCMI or on a summing
    node at the instants that count, sampling and the end of a transfer, so a
@@ -681,7 +681,7 @@ Codes at the ends of the range 2 LSB outward
    ===============================  ===========  ===============================
 
    The last column is how far each code edge moves when that one coupling is
-   removed in the model. Taking out all top-to-top couplings, or all
+   removed in the charge model. Taking out all top-to-top couplings, or all
    bottom-to-bottom ones, brings every edge within 0.02 LSB, so the error
    needs both plates of a floating capacitor. Step by step:
 
@@ -752,7 +752,7 @@ Codes at the ends of the range 2 LSB outward
    The shields moved the top end by one code and left the bottom end at 36,
    where the CI bench had read 35 with the old array. The runs of commit
    28cf4a5 took 2227 and 2186 CPU seconds. Power read 0.871 mW and the
-   opening margin 0.092 ns in all four runs. The model with the OTA coupling
+   opening margin 0.092 ns in all four runs. The charge model with the OTA coupling
    below gives 36 and 981 for the shielded array, and 38 and 982 for the old
    one, so it does not account for the old array's bottom end.
 
@@ -761,7 +761,7 @@ Codes at the ends of the range 2 LSB outward
    (INP to OUTP, INN to OUTN). During a C2 or C4 reset the gate behind CO1 or
    CO2 floats, so it keeps a share of the output value from before the reset,
    and the next transfer carries about 0.17 % of that old value. With this
-   coupling and a gain of 7000 the model gives a refresh gain of 0.9959 to
+   coupling and a gain of 7000 the charge model gives a refresh gain of 0.9959 to
    0.9961 on the shielded array, close to the bench, and leaves +0.60 and
    -0.77 LSB at the edges of 37 and 980, a gain error of about +0.13 %. Not
    fixed. It needs the OTA's input wiring shielded from its outputs, or the

@@ -72,8 +72,8 @@ top plates (commit 8a98792, after the run above). On the ramped-start bench at
 tt the ends read 36 and 981 with it, against 36 and 982 without. The OTA's
 share is open
 (`doc/design_notes.rst`, Codes at the ends of the range). With the shielded
-array the CI bench stopped on a clock edge at tt for both of those inputs, a
-known stop that has not been found yet. At ss_cold
+array the operating-point start stopped on a clock edge at tt for both of
+those inputs, the lost breakpoint described below. At ss_cold
 and ff the operating point of the whole converter does not exist, so those
 rows stand in `signoff/pending`. The `adc` bench therefore now starts from a
 supply ramp with the clock held low for 4 us. Its earlier stops on clock
@@ -228,7 +228,7 @@ Longer runs stay outside CI, and their results are recorded in
 | `rtl/` | the sequencer |
 | `layout/` | Magic scripts of the drawn cells (ota, caparray) |
 | `benches/` | ngspice decks and SystemVerilog testbenches |
-| `scripts/` | measurement and netlist scripts (Tcl), a charge model of the loop on the extracted array (Python) |
+| `scripts/` | measurement and netlist scripts (Tcl) |
 | `flow/` | the sequencer's OpenROAD flow and its timing script |
 | `signoff/` | sign-off configurations, locked limits, the open items, and the outside-CI configurations |
 | `tests/` | own tests, their cases and the planted faults |
