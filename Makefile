@@ -118,13 +118,18 @@ mismatch: all
 	  --out build/mismatch > build/mismatch.txt 2>&1; status=$$?; cat build/mismatch.txt; exit $$status
 
 # DC inputs over the range, both sides of mid-scale and of the quarter-scale transitions, and
-# both test modes, on the ramped-start conversion at tt and ss_cold (outside CI)
+# both test modes, on the adc bench of CI at tt and ss_cold (outside CI)
 SWEEP_CORNERS := tt,ss_cold
 SWEEP_VIN := -0.49,-0.4,-0.35,-0.3,-0.2504,-0.2496,-0.15,-0.1,-0.05,-0.0004,0.0004,0.05,0.1,0.15,0.2496,0.2504,0.35,0.4,0.49
 
-.PHONY: sweep
+.PHONY: sweep ramp
 sweep: all
-	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/dc --at tm=0 --at vin=$(SWEEP_VIN)
-	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/short --at tm=1 --at vin=0.3
-	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/ref --at tm=2 --at vin=-0.3
+	-signoff sim signoff/caudal-cycle.toml adc -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/dc --at tm=0 --at vin=$(SWEEP_VIN)
+	-signoff sim signoff/caudal-cycle.toml adc -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/short --at tm=1 --at vin=0.3
+	-signoff sim signoff/caudal-cycle.toml adc -j 4 --corner $(SWEEP_CORNERS) --out build/sweep/ref --at tm=2 --at vin=-0.3
 	tclsh scripts/adc_sweep.tcl build/sweep
+
+# one conversion at every corner from the sequencer's own reset and hold (outside CI)
+ramp: all
+	-signoff sim signoff/sweep/caudal-cycle-sweep.toml adc_ramp -j 4 --out build/ramp/dc --at tm=0 --at vin=0.0034
+	tclsh scripts/adc_sweep.tcl build/ramp

@@ -22,7 +22,7 @@ proc mode_of {folder} {
 
 set failures 0
 set rows {}
-foreach log [lsort [glob -nocomplain [file join [lindex $argv 0] * spec adc_ramp * run.log]]] {
+foreach log [lsort [glob -nocomplain [file join [lindex $argv 0] * spec * * run.log]]] {
     set folder [file tail [file dirname $log]]
     set corner [lindex [split $folder _] 0]
     if {[string match ss_cold* $folder]} {
