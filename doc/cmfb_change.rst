@@ -125,4 +125,18 @@ Changes to the plan
 
 The third review found no fault in the divider itself, and its fixes to the
 switch timing, the benches and the stated figures are in the text above.
-Nothing of the change is built yet.
+
+A first build at schematic level has not been merged, because the drawn OTA
+has not been redrawn with the divider. It met ``ota_cm_err`` at every corner
+without mismatch (``signoff sim`` of ``ota_stab`` on the schematic OTA, worst
+-19.1 mV at ss, +14.1 mV at ss_cold), with three departures from the text
+above. The gate-side switches had to be transmission gates, because a PMOS
+alone is 369 kOhm at 0.55 V at ss_cold and the low side never refreshed. CP
+fell to 0.10 pF for the 40 to 60 fF that the switches add to a sense gate.
+VSB came from two NMOS diodes and a resistor (0.53 V at tt, 0.68 V at
+ss_cold, 0.49 V at ss), because at the levels above the tails' Early effect
+put the common mode 46 mV high at ss_cold. Two faults remain. At ss a tail
+kept only 29 mV from triode, and over three mismatch samples at ss_cold the
+output common mode spread from -9.5 to +31.4 mV, because the pairs' offset
+(about 3.5 mV, one sigma) counts twice at the output. The next build needs
+larger pairs and a flatter VSB.
