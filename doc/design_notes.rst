@@ -524,6 +524,30 @@ Code 34 at ss_cold for -0.4634 V
    error of the ends (see the codes at the ends of the range below) on top of
    the open CMFB fault at ss_cold, but it is not traced and not fixed.
 
+   With the shielded array (commit f5411f6, see the codes at the ends of the
+   range below) the ramped start converts every locked point at every corner
+   within the rows (``signoff sim signoff/caudal-cycle.toml adc --corner C``,
+   extracted OTA and array, six to eight runs sharing the machine):
+
+   ====================  ============  ======  ============  ============  ============
+   Input                 Ideal         tt      ss            ss_cold       ff
+   ====================  ============  ======  ============  ============  ============
+   -0.4634 V             37            36      36            35            36
+   -0.2065 V             300                   299           299           299
+   +0.0034 V             515                   515           514           515
+   +0.4575 V             980           981     981           980           981
+   +0.3 V, TM 01         512                   512           511           511
+   -0.3 V, TM 10         1021 or more          1023          1023          1023
+   opening margin (ns)                 0.092   0.158         0.142         0.055
+   power (mW)                          0.871   0.725         0.536         1.049
+   CPU seconds a run                   1329    1027 to 1063  1109 to 1336  1168 to 1358
+   ====================  ============  ======  ============  ============  ============
+
+   The tt column has only the two ends, because the shields moved them; the
+   other tt points were not rerun. The -0.4634 V code at ss_cold is at the
+   2 LSB edge of ``adc_dc``. The waveforms of these runs were not read,
+   because the bench saves only the gate nets and the outputs.
+
 Whole conversion too slow
    With the XSPICE bridges in the deck, ngspice cuts trtol from 7 to 1, and a
    conversion at reltol 1e-4 took well over 30 CPU minutes. ``xtrtol=7``

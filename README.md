@@ -46,43 +46,40 @@ no figure comes from it.
 
 ### Whole converter on transistors
 
-One conversion per input, with the sequencer in d_cosim. A preparatory
-conversion in reference mode comes first, so the judged conversion
-auto-zeroes from full-scale outputs. In the CI run above the bench still
-started from an operating point.
+One conversion per input, with the sequencer in d_cosim. The bench starts
+from a supply ramp with the clock held low for 4 us, then a preparatory
+conversion in reference mode, so the judged conversion auto-zeroes from
+full-scale outputs. The codes below come from `signoff sim
+signoff/caudal-cycle.toml adc --corner C` on commit f5411f6 (one bench at one
+corner, six to eight runs sharing 8 cores); the CI run of this stop repeats
+them.
 
-| Input (differential) | TM | Ideal code | tt | ss |
-|---|---|---|---|---|
-| -0.4634 V | 00 | 37 | 35 | 35 |
-| -0.2065 V | 00 | 300 | 299 | 299 |
-| +0.0034 V | 00 | 515 | 514 | 514 |
-| +0.4575 V | 00 | 980 | 982 | 982 |
-| +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 |
-| -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 |
-| Power (mW, limit 1.5) | | | 0.871 | 0.723 |
-| Opening margin of the top-plate groups (ns) | | at least 0 | 0.103 | 0.184 |
+| Input (differential) | TM | Ideal code | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|---|
+| -0.4634 V | 00 | 37 | 36 | 36 | 35 | 36 |
+| -0.2065 V | 00 | 300 | | 299 | 299 | 299 |
+| +0.0034 V | 00 | 515 | | 515 | 514 | 515 |
+| +0.4575 V | 00 | 980 | 981 | 981 | 980 | 981 |
+| +0.3 V on the pins | 01 (shorted) | 510 to 514 | | 512 | 511 | 511 |
+| -0.3 V on the pins | 10 (reference) | at least 1021 | | 1023 | 1023 | 1023 |
+| Power (mW, limit 1.5) | | | 0.871 | 0.725 | 0.536 | 1.049 |
+| Opening margin of the top-plate groups (ns) | | at least 0 | 0.092 | 0.158 | 0.142 | 0.055 |
 
-Every code is within the specification's 2 LSB, but the ends sit 2 LSB
-outside the ideal codes, where the first cut was exact. This gain error of
-about +0.4 % came with the drawn OTA and array. Two paths mix a share of the
+At tt only the two ends were run by hand. Every code is within the
+specification's 2 LSB, and the -0.4634 V code at ss_cold sits on that edge.
+The ends still lean outward by about 1 LSB. Two paths mixed a share of the
 residue into the refreshed reference: floating capacitors of the array that
 coupled to a summing node, and the OTA's own coupling of 2.3 fF from each
 input to the output of its side. The array now has VSS shields between its
-top plates (commit 8a98792, after the run above). On the ramped-start bench at
-tt the ends read 36 and 981 with it, against 36 and 982 without. The OTA's
-share is open
-(`doc/design_notes.rst`, Codes at the ends of the range). With the shielded
-array the operating-point start stopped on a clock edge at tt for both of
-those inputs, the lost breakpoint described below. At ss_cold
-and ff the operating point of the whole converter does not exist, so those
-rows stand in `signoff/pending`. The `adc` bench therefore now starts from a
-supply ramp with the clock held low for 4 us. Its earlier stops on clock
-edges came from a breakpoint that ngspice's pulse source loses, which the
-bench now sets itself (`doc/design_notes.rst`). CI has not run this bench
-yet. By hand it passed the start at all four corners for 16 points each, and
-`signoff sim` converted +0.0034 V and -0.4634 V to 514 and 35 at tt and to
-513 and 34 at ss_cold, in 17 to 18 CPU minutes a conversion. The 34 is
-3 LSB from ideal, outside the 2 LSB of `adc_dc`, and is not traced yet.
+top plates, which moved the ends from 35 and 982 to 36 and 981 at tt. The
+OTA's share is open (`doc/design_notes.rst`, Codes at the ends of the range).
+
+The operating point of the whole converter does not exist at ss_cold and ff,
+so the bench starts from the ramp at every corner. Its earlier stops on clock
+edges came from a breakpoint that ngspice's pulse source loses at the end of
+a rising edge, so the bench marks the middle of every clock edge with a
+source of its own. A conversion takes 17 to 23 CPU minutes, against the
+4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
