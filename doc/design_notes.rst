@@ -543,8 +543,9 @@ Code 34 at ss_cold for -0.4634 V
    CPU seconds a run                   1329    1027 to 1063  1109 to 1336  1168 to 1358
    ====================  ============  ======  ============  ============  ============
 
-   The tt column has only the two ends, because the shields moved them; the
-   other tt points were not rerun. The -0.4634 V code at ss_cold is at the
+   The tt column has only the two ends, because the shields moved them. The
+   CI run of commit f9167f9 gave the same codes and added 300, 515, 511 and
+   1023 at tt, with 852 to 1014 CPU seconds a conversion. The -0.4634 V code at ss_cold is at the
    2 LSB edge of ``adc_dc``. The waveforms of these runs were not read,
    because the bench saves only the gate nets and the outputs.
 

@@ -36,9 +36,11 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of commit 01db8d1 on
-a clean clone (2026-12-21), whose circuits are those of commit 75a8cb3, unless
-a line names another run. The OTA and the
+The figures below come from `signoff run` in the `.ci/run` of commit f9167f9 on
+a clean clone (2026-12-21), unless a line names another run. The per-corner
+block figures were read off the run of commit 01db8d1, whose block circuits
+are the same, and the run of f9167f9 gave the same worst figure for every
+block row. The OTA and the
 capacitor array are simulated from their extracted layouts (capacitance only,
 the OTA's fingers merged into one device each); every other cell is its
 schematic with estimated wire loads. The real-number model is not built, so
@@ -49,23 +51,21 @@ no figure comes from it.
 One conversion per input, with the sequencer in d_cosim. The bench starts
 from a supply ramp with the clock held low for 4 us, then a preparatory
 conversion in reference mode, so the judged conversion auto-zeroes from
-full-scale outputs. The codes below come from `signoff sim
-signoff/caudal-cycle.toml adc --corner C` on commit f5411f6 (one bench at one
-corner, six to eight runs sharing 8 cores); the CI run of this stop repeats
-them.
+full-scale outputs. The codes below come from `signoff run` in the `.ci/run`
+of commit f9167f9 on a clean clone (2026-12-21).
 
 | Input (differential) | TM | Ideal code | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
 | -0.4634 V | 00 | 37 | 36 | 36 | 35 | 36 |
-| -0.2065 V | 00 | 300 | | 299 | 299 | 299 |
-| +0.0034 V | 00 | 515 | | 515 | 514 | 515 |
+| -0.2065 V | 00 | 300 | 300 | 299 | 299 | 299 |
+| +0.0034 V | 00 | 515 | 515 | 515 | 514 | 515 |
 | +0.4575 V | 00 | 980 | 981 | 981 | 980 | 981 |
-| +0.3 V on the pins | 01 (shorted) | 510 to 514 | | 512 | 511 | 511 |
-| -0.3 V on the pins | 10 (reference) | at least 1021 | | 1023 | 1023 | 1023 |
-| Power (mW, limit 1.5) | | | 0.871 | 0.725 | 0.536 | 1.049 |
+| +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 | 511 | 511 |
+| -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 | 1023 | 1023 |
+| Power (mW, limit 1.5) | | | 0.871 | 0.724 | 0.536 | 1.049 |
 | Opening margin of the top-plate groups (ns) | | at least 0 | 0.092 | 0.158 | 0.142 | 0.055 |
 
-At tt only the two ends were run by hand. Every code is within the
+Every code is within the
 specification's 2 LSB, and the -0.4634 V code at ss_cold sits on that edge.
 The ends still lean outward by about 1 LSB. Two paths mixed a share of the
 residue into the refreshed reference: floating capacitors of the array that
@@ -78,8 +78,8 @@ The operating point of the whole converter does not exist at ss_cold and ff,
 so the bench starts from the ramp at every corner. Its earlier stops on clock
 edges came from a breakpoint that ngspice's pulse source loses at the end of
 a rising edge, so the bench marks the middle of every clock edge with a
-source of its own. A conversion takes 17 to 23 CPU minutes, against the
-4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
+source of its own. A conversion took 852 to 1014 CPU seconds in that run, against
+the 4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
@@ -195,7 +195,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). The run of commit 01db8d1 took 64 minutes
+in `signoff/`, then the open items). The run of commit f9167f9 took 57 minutes
 on 8 cores:
 
 ```
