@@ -87,6 +87,13 @@ set column_nets {
 }
 proc bottom_nets {fx} { return [lsearch -all -inline -not [lindex $::column_nets $fx] VSS] }
 
+# x of a net's track in the top group of column qx, which lies on the column's outer side
+proc top_track {qx net} {
+    set outward [expr {$qx <= 2 ? -1 : 1}]
+    set k [lsearch [lindex $::column_nets [expr {min($qx, 5 - $qx)}]] $net]
+    return [expr {[cx [expr {$qx + 1}]] + $outward * ($::plate + $::clearance + $::top_width / 2.0 + $k * $::top_pitch)}]
+}
+
 # Units
 for {set column 0} {$column < 8} {incr column} {
     for {set row 0} {$row < 8} {incr row} {
@@ -106,10 +113,9 @@ for {set qx 0} {$qx < 6} {incr qx} {
     for {set qy 0} {$qy < 6} {incr qy} {
         set y [cy [expr {$qy + 1}]]
         set cap [capacitor $qx $qy]
-        set k [lsearch [lindex $column_nets $fx] $cap]
 
         # top stub ends at its own track, so it passes under as few other tracks as possible
-        set track [expr {$x + $outward * ($plate + $clearance + $top_width / 2.0 + $k * $top_pitch)}]
+        set track [top_track $qx $cap]
         set start [expr {$x + $outward * $top}]
         set end [expr {$track + $outward * $top_width / 2.0}]
         rect m6 [expr {min($start, $end)}] [expr {$y - 1.0}] [expr {max($start, $end)}] [expr {$y + 1.0}]
@@ -182,11 +188,7 @@ foreach y $shield_ys {
 # VSS track of each top group, from the ring's south row to the top of the stack. It is tied
 # to the ring links of rows 0 and 7 and to every VSS strap.
 for {set qx 0} {$qx < 6} {incr qx} {
-    set x [cx [expr {$qx + 1}]]
-    set outward [expr {$qx <= 2 ? -1 : 1}]
-    set fx [expr {min($qx, 5 - $qx)}]
-    set k [lsearch [lindex $column_nets $fx] VSS]
-    set track [expr {$x + $outward * ($plate + $clearance + $top_width / 2.0 + $k * $top_pitch)}]
+    set track [top_track $qx VSS]
     rect m7 [expr {$track - $top_width / 2.0}] [expr {[cy 0] - 1.0}] [expr {$track + $top_width / 2.0}] $stack_top
     foreach y [concat [list [cy 0] [cy 7]] $shield_ys] {
         center via6 $track $y 2.0 2.0
