@@ -91,8 +91,9 @@ Settling at ss_cold missed once the bias cell fed the bench
    overshot by 22 mV while the boosters recovered, and settled in 121.6 ns.
    Half of R1 is now rsil, whose +3100 ppm/K lifts the cold current to
    7.14 uA (tt 10.2 uA, ss 9.3 uA, ff 11.0 uA) and flattens VCMI to 0.30 to
-   0.32 V. ``ota_settle`` at ss_cold is now 86 ns on the schematic and 98 ns
-   on the extracted OTA.
+   0.32 V. ``ota_settle`` at ss_cold is now 86 ns on the schematic. On the
+   extracted OTA 98 ns was first read here, but a rerun and the CI run of
+   commit f9167f9 gave 106.5 ns.
 
 Output common mode low at ss_cold
    With the bias cell, ``ota_stab`` reads -17 mV of common-mode error at mid

@@ -185,8 +185,10 @@ bench, row or test covers it now.
        outputs are loaded by OTA2 and the preamp in their auto-zero connection
        (``benches/bias_feed.spice``), or by a diode each in the two mismatch
        benches, where only the PG gate is shared with the tested branch. Half of R1 is now rsil, which lifts the
-       cold current to 7.14 uA: 86 ns on the schematic and 98 ns on the
-       extracted OTA at ss_cold.
+       cold current to 7.14 uA: 86 ns on the schematic and 106.5 ns on the
+       extracted OTA at ss_cold (CI run of commit f9167f9). A figure of
+       98 ns for the extracted OTA stood here before, and a rerun of the
+       same deck gave 106.5 ns.
      - ``ota_settle`` (both configurations), ``ota_stab``, ``pre_stab``,
        ``cmp_offset``, ``stage_offset``.
    * - 18

@@ -214,7 +214,7 @@ Longer runs stay outside CI, and their results are recorded in
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/`) |
 | `make mismatch` | the whole converter at ss over 5 mismatch samples, four inputs and both test modes (`signoff/mismatch/`) |
 | `make sweep` | 19 DC inputs, within one LSB on both sides of mid-scale and of the quarter-scale transitions, and both test modes, at tt and ss_cold, on the `adc` bench of CI; writes `build/sweep/sweep.csv` |
-| `make ramp` | one conversion at every corner from the sequencer's own reset and 32-cycle hold (`adc_ramp`, `signoff/sweep/`) |
+| `make ramp` | one conversion at every corner from the sequencer's own reset and 32-cycle hold (`adc_ramp`, `signoff/sweep/`); its recorded codes at ss, ss_cold and ff come from the schematics before half of R1 moved to rsil, and only tt was repeated on the drawn cells |
 | `make pictures` | the PNGs of the drawn cells in `doc/` |
 
 ## Layout of the repository
