@@ -1,6 +1,13 @@
 * stage_offset: offset of one running stage after auto-zero and switch injection
 
+.include ../spice/clocks.spice
 .include bias_feed.spice
+.include stage_loop.spice
+
+.param period={1/fclk}
+.param half={0.5/fclk}
+.csparam period={1/fclk}
+.csparam tend={3/fclk}
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -14,100 +21,56 @@ vin_src vin_s 0 {vcm}
 rinp vin_s vinp 50
 rinn vin_s vinn 50
 
-* phases of cycles 0 to 2 with 1 ns edges: auto-zero in cycle 0, C2 reset and C1 sampling in
-* cycle 1 and the first half of cycle 2, transfer in the second half of cycle 2; top plates
-* open 1.5 ns before the bottom plates
-.param th=156.25n
-vaz az_s 0 pwl(0 {vdd} {2*th-2.5n} {vdd} {2*th-1.5n} 0)
-vscm scm_s 0 pwl(0 {vdd} {2*th-1n} {vdd} {2*th} 0)
-vrst rst_s 0 pwl(0 0 {2*th+1n} 0 {2*th+2n} {vdd} {5*th-2.5n} {vdd} {5*th-1.5n} 0)
-vtc tc_s 0 pwl(0 {vdd} {5*th-2.5n} {vdd} {5*th-1.5n} 0)
-vbv bv_s 0 pwl(0 {vdd} {5*th-1n} {vdd} {5*th} 0)
-vts ts_s 0 pwl(0 0 {5*th+1n} 0 {5*th+2n} {vdd})
-vbc bc_s 0 pwl(0 0 {5*th+1.5n} 0 {5*th+2.5n} {vdd})
-vnext next_s 0 {vdd}
-raz az_s az 100
-rscm scm_s scm 100
-rrst rst_s rst 100
-rtc tc_s tc 100
-rbv bv_s bv 100
-rts ts_s ts 100
-rbc bc_s bc 100
-rnext next_s next 100
-xiaz azb az vdd 0 sw_inv
-xiscm scmb scm vdd 0 sw_inv
-xirst rstb rst vdd 0 sw_inv
-xitc tcb tc vdd 0 sw_inv
-xibv bvb bv vdd 0 sw_inv
-xits tsb ts vdd 0 sw_inv
-xibc bcb bc vdd 0 sw_inv
-.subckt sw_inv out in vdd vss
-xmn out in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmp out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-.ends
+* CLK starts in phi1 of cycle 0, so the phase generator has one operating point
+vclk clk_s 0 pulse({vdd} 0 {half} 1n 1n {half-1n} {period})
+rclk clk_s clk 50
+xclk vdd 0 clk p1e p2e p1l p2l clocks
+
+* Enables of cycles 0 to 2 as the sequencer sets them, 5 ns after the phase edge that
+* clocks them: auto-zero in cycle 0, C2 reset and sampling in cycle 1 and the first half
+* of cycle 2, transfer in the second half of cycle 2.
+.param de=5n
+.param e1={half + de}
+.param e2={period + de}
+.param e3={period + half + de}
+.param e4={2*period + de}
+vaz1 eaz1_s 0 pwl(0 {vdd} {e1} {vdd} {e1+1n} 0)
+vaz2 eaz2_s 0 pwl(0 {vdd} {e2} {vdd} {e2+1n} 0)
+vrs1 ers1_s 0 pwl(0 0 {e1} 0 {e1+1n} {vdd})
+vrs2 ers2_s 0 pwl(0 0 {e2} 0 {e2+1n} {vdd} {e4} {vdd} {e4+1n} 0)
+vsm1 esm1_s 0 pwl(0 0 {e1} 0 {e1+1n} {vdd} {e3} {vdd} {e3+1n} 0)
+vsm2 esm2_s 0 pwl(0 0 {e2} 0 {e2+1n} {vdd} {e4} {vdd} {e4+1n} 0)
+vtr2 etr2_s 0 pwl(0 0 {e4} 0 {e4+1n} {vdd})
+raz1 eaz1_s eaz1 50
+raz2 eaz2_s eaz2 50
+rrs1 ers1_s ers1 50
+rrs2 ers2_s ers2 50
+rsm1 esm1_s esm1 50
+rsm2 esm2_s esm2 50
+rtr2 etr2_s etr2 50
 
 * stage under test
 xota vdd 0 gp gn outp outn vcmo ib ota
-xcop gp sp cap_cmim w=18.2u l=18.2u m=16
-xcon gn sn cap_cmim w=18.2u l=18.2u m=16
-xc1p tp bp cap_cmim w=18.2u l=18.2u m=4
-xc1n tn bn cap_cmim w=18.2u l=18.2u m=4
-xc2p sp outp cap_cmim w=18.2u l=18.2u m=4
-xc2n sn outn cap_cmim w=18.2u l=18.2u m=4
-
-* auto-zero and summing-node precharge
-xazp outp gp az azb vdd 0 sw_tg
-xazn outn gn az azb vdd 0 sw_tg
-xscmp sp vcmi scm scmb 0 sw_top
-xscmn sn vcmi scm scmb 0 sw_top
-
-* C2 reset: summing nodes together, outputs together
-xrs sp sn rst rstb 0 sw_top
-xra outp outn rst rstb vdd 0 sw_tg
-
-* C1 top plate and bottom plate
-xtcp tp vcmi tc tcb 0 sw_top
-xtcn tn vcmi tc tcb 0 sw_top
-xtsp tp sp ts tsb 0 sw_top
-xtsn tn sn ts tsb 0 sw_top
-xbvp bp vinp bv bvb vdd 0 sw_tg
-xbvn bn vinn bv bvb vdd 0 sw_tg
-xbcp bp vcmr bc bcb vdd 0 sw_tg
-xbcn bn vcmr bc bcb vdd 0 sw_tg
-
-* next stage on each output: its C1 sampling, C5 bottom plate, CO3 into the preamp gate
-xl1p outp t1p cap_cmim w=18.2u l=18.2u m=4
-xl5p outp t5p cap_cmim w=18.2u l=18.2u m=2
-xl3p outp pgp cap_cmim w=18.2u l=18.2u m=2
-xmt1p t1p next vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmt5p t5p next vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmpgp pgp next vcmo 0 sg13_lv_nmos w=20u l=0.13u ng=2 m=1
-xl1n outn t1n cap_cmim w=18.2u l=18.2u m=4
-xl5n outn t5n cap_cmim w=18.2u l=18.2u m=2
-xl3n outn pgn cap_cmim w=18.2u l=18.2u m=2
-xmt1n t1n next vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmt5n t5n next vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmpgn pgn next vcmo 0 sg13_lv_nmos w=20u l=0.13u ng=2 m=1
-
-* wiring, as in the network
-xwsp sp 0 cparasitic c=15f
-xwsn sn 0 cparasitic c=15f
-xwgp gp 0 cparasitic c=5f
-xwgn gn 0 cparasitic c=5f
-xwop outp 0 cparasitic c=50f
-xwon outn 0 cparasitic c=50f
-xwtp tp 0 cparasitic c=5f
-xwtn tn 0 cparasitic c=5f
-xwbp bp 0 cparasitic c=10f
-xwbn bn 0 cparasitic c=10f
+vnext next_s 0 {vdd}
+rnext next_s next 50
+xstage vdd 0 vcmo vcmr vcmi vinp vinn gp gn sp sn outp outn p1e p2e p1l p2l
++ eaz1 eaz2 ers1 ers2 esm1 esm2 etr2 next stage_loop
 
 .control
-tran 0.5n 937.5n 0 0.5n
+set num_threads=1
+
+* With the phase generator in the deck, gmin and source stepping end in NaN at ss_cold, so
+* the operating point comes from a transient with the supplies ramped over 200 ns.
+save outp outn
+optran 0 0 0 5n 4u 200n
+tran 0.5n $&tend 0 1n
 let vd = v(outp) - v(outn)
 
 * With C1 = C2 an offset at the summing node reaches the output twice, so half the output at
 * the end of the transfer is the stage offset (v at S1, u at S2).
-meas tran vout avg vd from=917n to=935n
+let tread = 3 * period - 20n
+let tlast = 3 * period - 2n
+meas tran vout avg vd from=$&tread to=$&tlast
 let offset_uv = vout / 2 * 1e6
 print offset_uv
 .endc

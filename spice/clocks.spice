@@ -38,10 +38,12 @@ XW4 P2L VSS cparasitic c=80f
 * in phi2 when E2 is set. G drives NMOS gates, GB the PMOS side of transmission
 * gates and the dummies of the top-plate switches.
 
-* light loads: top-plate pairs, preamp reset, latch clock
+* Light loads: top-plate pairs, preamp reset, latch clock. GB follows G, so a top-plate
+* dummy turns on only once its switch is off and takes its charge from the floating side.
 .subckt drv VDD VSS E1 P1 E2 P2 G GB
-Xgate GB E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
-Xg G GB VDD VSS sg13g2_inv_1
+Xgate N E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
+Xg G N VDD VSS sg13g2_inv_1
+Xgb GB G VDD VSS sg13g2_inv_1
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv

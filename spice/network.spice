@@ -31,23 +31,32 @@ Xs2n S2N VCMI SCM SCMB VSS sw_top
 Xr4s S2P S2N C4RST C4RSTB VSS sw_top
 Xr4a A2P A2N C4RST C4RSTB VDD VSS sw_tg
 
-* C1 top
+* C1 top; the transfer switch is two cells wide for settling at ss_cold
 Xc1tsp C1TP S1P C1TS C1TSB VSS sw_top
+Xc1tsp2 C1TP S1P C1TS C1TSB VSS sw_top
 Xc1tsn C1TN S1N C1TS C1TSB VSS sw_top
+Xc1tsn2 C1TN S1N C1TS C1TSB VSS sw_top
 Xc1tcp C1TP VCMI C1TC C1TCB VSS sw_top
 Xc1tcn C1TN VCMI C1TC C1TCB VSS sw_top
 
-* C1 bottom
+* C1 bottom. A gate at VCM is near threshold on both sides at ss_cold (4.1 kOhm), and
+* the transfer's full step passes it, so the VCM switch is three cells wide.
 Xc1brp C1BP VREFP C1BR C1BRB VDD VSS sw_tg
 Xc1brn C1BN VREFN C1BR C1BRB VDD VSS sw_tg
 Xc1bap C1BP A2P C1BA C1BAB VDD VSS sw_tg
 Xc1ban C1BN A2N C1BA C1BAB VDD VSS sw_tg
 Xc1bcp C1BP VCM C1BC C1BCB VDD VSS sw_tg
+Xc1bcp2 C1BP VCM C1BC C1BCB VDD VSS sw_tg
+Xc1bcp3 C1BP VCM C1BC C1BCB VDD VSS sw_tg
 Xc1bcn C1BN VCM C1BC C1BCB VDD VSS sw_tg
+Xc1bcn2 C1BN VCM C1BC C1BCB VDD VSS sw_tg
+Xc1bcn3 C1BN VCM C1BC C1BCB VDD VSS sw_tg
 
 * C3 top
 Xc3tsp C3TP S2P C3TS C3TSB VSS sw_top
+Xc3tsp2 C3TP S2P C3TS C3TSB VSS sw_top
 Xc3tsn C3TN S2N C3TS C3TSB VSS sw_top
+Xc3tsn2 C3TN S2N C3TS C3TSB VSS sw_top
 Xc3tcp C3TP VCMI C3TC C3TCB VSS sw_top
 Xc3tcn C3TN VCMI C3TC C3TCB VSS sw_top
 
@@ -57,7 +66,11 @@ Xc3bvn C3BN VINN C3BV C3BVB VDD VSS sw_tg
 Xc3brp C3BP VREFP C3BR C3BRB VDD VSS sw_tg
 Xc3brn C3BN VREFN C3BR C3BRB VDD VSS sw_tg
 Xc3bcp C3BP VCM C3BC C3BCB VDD VSS sw_tg
+Xc3bcp2 C3BP VCM C3BC C3BCB VDD VSS sw_tg
+Xc3bcp3 C3BP VCM C3BC C3BCB VDD VSS sw_tg
 Xc3bcn C3BN VCM C3BC C3BCB VDD VSS sw_tg
+Xc3bcn2 C3BN VCM C3BC C3BCB VDD VSS sw_tg
+Xc3bcn3 C3BN VCM C3BC C3BCB VDD VSS sw_tg
 Xc3bap C3BP A1P C3BA C3BAB VDD VSS sw_tg
 Xc3ban C3BN A1N C3BA C3BAB VDD VSS sw_tg
 Xc3bxp C3BP A1N C3BX C3BXB VDD VSS sw_tg

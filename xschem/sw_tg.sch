@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {n side: 24u, 4k at 0.55 V at ss, -40 C, 1.08 V keeps 2 pF under 10 ns} 60 -20 0 0 0.2 0.2 {}
-T {p side: 16u, twice n for mobility} 60 100 0 0 0.2 0.2 {}
+T {n 24u: with M2, 4.1 kOhm at 0.55 V at ss_cold, where both\nsides are near threshold, 8.3 ns on 2 pF; 0.11 kOhm at 0.30 V} 60 -20 0 0 0.2 0.2 {}
+T {p 48u, twice n for the hole mobility: 0.13 kOhm at 0.80 V} 60 100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -300 -60 0 0 {name=p3 lab=G}
