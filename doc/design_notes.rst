@@ -118,6 +118,62 @@ Loop gain at 100 Hz read 15 dB low on the extracted OTA
    longer DC (53.5 dB against 68.4 dB on the schematic at tt). Both read
    77.1 dB at 0.01 Hz. ``ota_stab`` now sweeps from 0.01 Hz.
 
+Settling at ss_cold through the network's switches
+   ``ota_settle`` had joined C1's top plate straight to the summing node and
+   sampled through 40 um and 80 um gates. The stage of both block benches is
+   now ``benches/stage_loop.spice``: the network's ``sw_top`` and ``sw_tg`` in
+   their places, driven by the phase generator and the drivers of
+   ``spice/clocks.spice`` from enables that follow the phase table. On the
+   extracted OTA it gave 144.1 ns for the +0.5 V step and 145.4 ns for the
+   -0.5 V step at ss_cold, with the output common mode at 0.521 V and, after
+   the slew, an error that decayed with a time constant of about 18 ns. The
+   OTA's booster nodes moved by less than 2 mV over that tail. We changed one
+   thing at a time in a copy of the same run deck at ss_cold (times of the
+   +0.5 V and -0.5 V steps, in ns):
+
+   ==========================================================  =====  =====
+   Change                                                      +0.5   -0.5
+   ==========================================================  =====  =====
+   none                                                        144.1  145.4
+   OTA's VCM pin 30 mV higher (output common mode 0.554 V)     142.4  143.8
+   OTA's IB 1.5 times (OTA supply 287 uA instead of 198 uA)    133.2  133.6
+   C1 transfer switch four times as wide                       131.2  134.3
+   C1 bottom-plate switch to VCM twice as wide                 125.3  129.1
+   both switch changes                                         76.8   108.6
+   ==========================================================  =====  =====
+
+   The cause is the resistance in series with C1 during the transfer. At VCM
+   both sides of a transmission gate are near threshold at ss_cold:
+   ``switch_ron`` reads 4.1 kOhm at 0.55 V there against 0.17 kOhm at tt, and
+   the 2 um top-plate switch adds 1.35 kOhm at VCMI. On 2 pF that is an 11 ns
+   pole inside the loop. The transfer switches of C1 and C3 to the summing
+   nodes are now two ``sw_top`` cells wide and their bottom-plate switches to
+   VCM three ``sw_tg`` cells wide (0.7 and 1.4 kOhm at ss_cold). The other
+   bottom-plate switches stay single, because they either carry no transfer or
+   sit near VCM only when their step is small.
+
+   With these switches ``ota_settle`` (extracted OTA, ``signoff sim
+   signoff/ota.toml ota_settle --corner C``) gives:
+
+   =======  ========  ========  ===================
+   Corner   +0.5 V    -0.5 V    Output common mode
+   =======  ========  ========  ===================
+   tt       64.0 ns   74.0 ns   0.550 V
+   ss       107.0 ns  108.6 ns  0.550 V
+   ss_cold  76.4 ns   105.2 ns  0.519 to 0.521 V
+   ff       61.7 ns   63.6 ns   0.546 to 0.547 V
+   =======  ========  ========  ===================
+
+   What is left is a tail of a few mV on one of the two steps, and which one
+   depends on the output common mode. With the wider switches the steps took
+   76.6 and 105.1 ns; with the OTA's VCM pin 30 mV higher they took 107.0 and
+   70.3 ns. We take it to come from the output stack near the ends of its
+   swing with the common mode away from VCM, which is the open common-mode
+   error of the OTA (``ota_cm_err``), and did not trace it further. The
+   boosters are not it:
+   50 fF on the NMOS booster outputs gave 84.5 and 104.9 ns, and 50 fF on the
+   PMOS booster outputs 79.7 and 105.3 ns.
+
 Comparator
 ----------
 
@@ -221,8 +277,33 @@ Clocks and drivers
 
 Non-overlap gap too short
    One ``sg13g2_dlygate4sd1_1`` in each feedback of the phase generator left a
-   gap of 0.36 ns at tt. Four ``sg13g2_dlygate4sd3_1`` give 0.98 ns at tt and
-   1.16 ns at ff, -40 C, 1.32 V, where the cells are fastest.
+   gap of 0.36 ns at tt. Four ``sg13g2_dlygate4sd3_1`` now hold it above 1 ns.
+   A short deck of the phase generator with the core's 24 drivers on its
+   phase lines (schematic, edges at half the supply) measured:
+
+   =========================================  =======  ===================
+   Gap                                        tt       ff, -40 C, 1.32 V
+   =========================================  =======  ===================
+   late phase falls to other early one rises  1.69 ns  1.12 ns
+   early phase falls to other early one rises 1.99 ns  1.32 ns
+   =========================================  =======  ===================
+
+   Both directions agree within 3 ps. The first is the gap that matters,
+   because the bottom-plate groups and SCM switch on the late phases.
+
+Top-plate dummies turned on before their switch opened
+   The ``drv`` cell of the top-plate groups took GB from the a22oi output and G
+   from an inverter after it, so at every opening the dummies turned on one
+   inverter delay before the switch turned off. They then drew their charge
+   through the still closed switch from the driven side, and the switch's own
+   charge was left on the floating plate. GB now follows G through an
+   inverter, as in the other drivers, so each dummy turns on only once its
+   switch is off. G keeps its two stages from the phase line and, because the
+   a22oi now drives one inverter only, falls a little earlier. In the deck of
+   the gap table above, with two ``sw_top`` on the driver, G fell 0.20 ns
+   after P1E at tt and 0.13 ns at ff (0.38 and 0.23 ns before), and GB
+   crossed 0.7 V 0.16 ns and 0.09 ns after G did, where it used to lead by
+   0.13 and 0.10 ns.
 
 Transmission gates too narrow at ss_cold
    The first ``sw_tg`` (8 um and 16 um) measured 12.4 kOhm at 0.55 V at

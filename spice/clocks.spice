@@ -6,7 +6,9 @@
 Xinv CLKB CLK VDD VSS sg13g2_inv_1
 
 * phi1: rises once the delayed phi2 is down. Four of the kit's longest delay
-* cells in each feedback keep the gap above 1 ns at ff, -40 C, 1.32 V (1.16 ns).
+* cells in each feedback hold the gap from a late phase's fall to the other
+* early phase's rise at 1.69 ns at tt and 1.12 ns at ff, -40 C, 1.32 V, with
+* the core's drivers on the phase lines.
 Xnor1 X1 CLKB F2 VDD VSS sg13g2_nor2_1
 Xbufe1 P1E X1 VDD VSS sg13g2_buf_4
 Xdly1 D1 P1E VDD VSS sg13g2_dlygate4sd1_1
@@ -39,7 +41,7 @@ XW4 P2L VSS cparasitic c=80f
 * gates and the dummies of the top-plate switches.
 
 * Light loads: top-plate pairs, preamp reset, latch clock. GB follows G, so a top-plate
-* dummy turns on only once its switch is off and takes its charge from the floating side.
+* dummy turns on only after its switch is off.
 .subckt drv VDD VSS E1 P1 E2 P2 G GB
 Xgate N E1 P1 E2 P2 VDD VSS sg13g2_a22oi_1
 Xg G N VDD VSS sg13g2_inv_1

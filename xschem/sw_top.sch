@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {2u: 1.35 kOhm at VCMI (0.30 V) at ss_cold, 2.7 ns on 2 pF;\nwider only adds charge at the summing node} 60 -20 0 0 0.2 0.2 {}
+T {2u: 1.35 kOhm at VCMI (0.30 V) at ss_cold, 2.7 ns on 2 pF,\nwell inside 10 ns with little charge to inject} 60 -20 0 0 0.2 0.2 {}
 T {dummies 1u, half of M1: each takes back the half of M1's charge\nthat lands on its side, so GB must rise after G falls} -60 180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -100 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -300 -80 0 0 {name=p2 lab=B}
