@@ -164,6 +164,9 @@ Settling at ss_cold through the network's switches
    ff       61.7 ns   63.6 ns   0.546 to 0.547 V
    =======  ========  ========  ===================
 
+   The models configuration (``signoff/caudal-cycle.toml``) gives 76.3 and
+   105.1 ns at ss_cold. A run takes about 3 CPU minutes at ss_cold.
+
    What is left is a tail of a few mV on one of the two steps, and which one
    depends on the output common mode. With the wider switches the steps took
    76.6 and 105.1 ns; with the OTA's VCM pin 30 mV higher they took 107.0 and
@@ -272,6 +275,48 @@ Dummies removed, then narrower switches (attempts 2 and 3)
    only the auto-zero gate, and to judge every such change on the converter
    as well.
 
+Network's drivers and wider transfer switches (attempt 4)
+   The stage of ``stage_offset`` is now ``benches/stage_loop.spice``, run by
+   the phase generator and the network's drivers, with the dummies of
+   ``sw_top`` turning on after their switch is off and the transfer switches
+   of the settling fix (two ``sw_top`` cells to the summing node, three
+   ``sw_tg`` cells to VCM). Over 40 samples it gives 13.6 uV rms and
+   -29.2 to +32.6 uV at ss (8 samples outside +-18 uV), and 38.3 uV rms and
+   -75.1 to +97.5 uV at ss_cold (23 outside)
+   (``signoff sim signoff/caudal-cycle.toml stage_offset --corner C --samples
+   40``). The row stays open. A run now takes about 50 CPU seconds at ss
+   against 22 s before, because the phase generator switches in the deck.
+
+   Six samples at ss_cold were rerun with one change each (offsets in uV):
+
+   ======  ==========  ===========================  ======================
+   Sample  As built    Transfer switches one cell   GB before G, as before
+   ======  ==========  ===========================  ======================
+   1       +18.0       +6.5                         -77.9
+   2       -5.1        -25.5                        +9.8
+   3       -23.5       -8.1                         +13.2
+   4       -18.5       -8.3                         +52.2
+   5       -43.2       -4.0                         -25.1
+   8       -55.4       -29.8                        +9.3
+   ======  ==========  ===========================  ======================
+
+   The wider transfer switches roughly double the spread at ss_cold (32 uV
+   against 17 uV rms over these six), and the old order of the dummies is
+   worse (40 uV rms), so the new order stays. What is left is the random
+   charge of the top-plate switches and their dummies, which grows with the
+   width of the transfer switch.
+
+   The converter was judged with these switches: ``adc`` at ss for -0.4634 V
+   (``signoff sim signoff/caudal-cycle.toml adc --corner ss --at vin=-0.4634
+   --at tm=0``, extracted OTA and array) gave code 36 as before (ideal 37),
+   and opening margins of 0.169 ns (AZ before SCM), 0.330 ns (C1), 0.265 ns
+   (C3) and 0.323 ns (C5). A VCM switch four cells wide with a single-cell
+   transfer switch settled in 109.1 and 117.9 ns at ss_cold and in 114.5 and
+   115.5 ns at ss (copies of the run deck, extracted OTA), which leaves little
+   margin on ``ota_settle``. On the six samples above it gave -30.2 to
+   +5.5 uV (17 uV rms), the same as the single-cell transfer switch alone, so
+   the offset follows the transfer switch and not the VCM switch.
+
 Clocks and drivers
 ------------------
 
@@ -281,12 +326,12 @@ Non-overlap gap too short
    A short deck of the phase generator with the core's 24 drivers on its
    phase lines (schematic, edges at half the supply) measured:
 
-   =========================================  =======  ===================
-   Gap                                        tt       ff, -40 C, 1.32 V
-   =========================================  =======  ===================
-   late phase falls to other early one rises  1.69 ns  1.12 ns
-   early phase falls to other early one rises 1.99 ns  1.32 ns
-   =========================================  =======  ===================
+   ============================================  =======  ===================
+   Gap                                           tt       ff, -40 C, 1.32 V
+   ============================================  =======  ===================
+   late phase falls to other early one rises     1.69 ns  1.12 ns
+   early phase falls to other early one rises    1.99 ns  1.32 ns
+   ============================================  =======  ===================
 
    Both directions agree within 3 ps. The first is the gap that matters,
    because the bottom-plate groups and SCM switch on the late phases.
