@@ -105,6 +105,77 @@ Output common mode low at ss_cold
    C4. That changes the cell's ports and the phase table's use of the resets,
    so it waits for its review. ``ota_cm_err`` stays in ``signoff/pending``.
 
+Output common mode through the switched capacitive divider (attempts 4 to 8)
+   Attempts 1 to 3 sized the directly driven pairs (pending list). The
+   divider of ``doc/cmfb_change.rst`` was built in ``xschem/ota.sch`` with a
+   bench of its own, ``ota_cm``, that reads the error from a transient with
+   the refresh running (schematic, worst of the ends of the last join and
+   refresh halves with the outputs at 0 and +-0.25 V per side). The build is
+   not merged; its commits are kept in the history (see the end of this
+   entry).
+
+   Attempt 4, the first build of the divider, met the row at every corner
+   without mismatch (worst -19.1 mV at ss), but three mismatch samples at
+   ss_cold spread from -9.5 to +31.4 mV.
+
+   Attempt 5 took larger pairs (30u/1.5u), 25 kOhm of degeneration and VSB from
+   a replica of the sense device plus 60 kOhm on 5 uA. It gave -5.3 mV at tt
+   and -28.3 mV at ss_cold. The sense devices drained into VDD while the
+   reference devices drained into the CMF diode, so at ss_cold their
+   drain-source voltages differed by 0.49 V and DIBL put a 10 mV offset on
+   every pair, which the divider doubles at the output.
+
+   Attempt 6 drains the sense devices into M87, a copy of the CMF diode, so
+   both devices of a pair see the same drain voltage: +12.0 mV at tt and
+   -13.2 mV at ss_cold.
+
+   Attempt 7 lowered the degeneration to 15 kOhm for more common-mode gain:
+   +9.9 mV at tt, +9.9 mV at ss, +7.2 mV at ff and -15.3 mV at ss_cold. At
+   ss_cold the outputs at +-0.25 V read 8 mV lower than at mid swing, because
+   the low-side tail sits 72 mV from triode there. Raising VSB to 0.63 V (84
+   kOhm) removed that but moved ss_cold to +11.9 mV, and by the tails' Early
+   effect it would move tt further still, so VSB stays at 60 kOhm.
+
+   Attempt 8 trims the fixed top devices M3 and M4 from 220 to 222 um, which
+   centres the error between tt and ss_cold without mismatch: +13.4 mV at tt,
+   +13.7 mV at ss, +9.8 mV at ff and -11.8 mV at ss_cold. Over mismatch it
+   misses ``ota_cm_err_mismatch``: the first three fixed-seed samples at
+   ss_cold hold nine independent OTAs (one in each of the bench's three
+   copies), which read from -28.3 to +15.8 mV (mean -15 mV, about 12 mV one
+   sigma). The larger pairs and the matched drains did not shrink the spread
+   of the first build, so the pairs' own offset is not what dominates. The
+   CMFB has to absorb every error of the fixed current balance of the output
+   branch (M3 and M4 against the input tail and the sinks, through the VBP
+   and VBN chains), and with 5 uA tails and a mirror gain of 5 it turns 1 uA
+   of imbalance into about 6 mV at the output. The next step is a higher
+   common-mode transconductance (a larger share of the top current under
+   CMFB, or larger bias diodes for the VBP and VBN chains), checked by the
+   mismatch row at ss_cold.
+
+   The divider was also drawn (input tracks shielded as below, the four
+   capacitors and six refresh switches a side beside the sense pairs, 183 x
+   259 um), clean in DRC and matched in LVS against attempt 8. On the
+   extracted OTA the sense gates carry about 68 fF to ground and the gate
+   plates of CR1 and CR2 about 55 and 48 fF. There ``ota_settle`` at ss_cold
+   took 123.7 and 136.1 ns against 120 (``signoff sim signoff/ota.toml
+   ota_settle --corner ss_cold``), with the output common mode at 0.568 V
+   during the +0.5 V step, and 115.1 ns at ss. As with the present OTA (see
+   Settling at ss_cold through the network's switches), an output common
+   mode away from VCM leaves a tail on one step, here at the top of the
+   PMOS stack. A row once met is worth more than a project row, so the build
+   stays out until its common mode holds on the extracted OTA.
+
+   On its schematic (attempt 6, commit fe5a6b7) the whole converter gave
+   codes on the ideal ones where the present OTA leans outward: -0.4634 V
+   converted to 37 at tt and at ss_cold, and +0.4575 V to 980 at ff (``adc``
+   bench, one run each; the tt run held the clock and started as in CI, the
+   ss_cold and ff runs used a time step of at most 2 ns, because with 10 ns
+   the ss_cold run stopped with a time step too small at 2.016 us, where the
+   OTAs' outputs recover from 0 V as the bias starts). The four commits of
+   the schematic and benches (c48ea84 to 7882088, then ca1fc02 for its notes)
+   and the seven of the layout (82955c3 to 98f2845) are kept in the history
+   of main by a merge that takes none of their files.
+
 Extracted OTA four times slower than its schematic
    Magic extracts every finger as a device of its own, so the OTA became 268
    devices instead of 60 and ``ota_settle`` took 6 CPU minutes at ss_cold.
@@ -915,9 +986,13 @@ Codes at the ends of the range 2 LSB outward
    and the next transfer carries about 0.17 % of that old value. With this
    coupling and a gain of 7000 the charge model gives a refresh gain of 0.9959 to
    0.9961 on the shielded array, close to the bench, and leaves +0.60 and
-   -0.77 LSB at the edges of 37 and 980, a gain error of about +0.13 %. Not
-   fixed. It needs the OTA's input wiring shielded from its outputs, or the
-   same coupling added to the output of the other side.
+   -0.77 LSB at the edges of 37 and 980, a gain error of about +0.13 %.
+
+   The OTA's input tracks ran beside the outputs of the same side on metal3,
+   at 1.4 um pitch for 63 um. They now run between two VSS tracks, with their
+   spines innermost (``doc/ota_layout.rst``), and on the extraction INP to
+   OUTP fell from 2.282 fF to below 0.001 fF and INN to OUTN from 2.363 fF
+   to below 0.001 fF, at about 8 fF more from each input to VSS.
 
 A conversion past the bench's time limit in CI
    In the same run -0.2065 V at tt had not finished after 45 minutes with

@@ -7,8 +7,9 @@ showed it. A second reading of the plan added cases 11 to 13, and a review of
 the first cut on transistors added cases 14 to 23. Cases 24 to 30 come from
 the first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``),
 cases 31 to 39 from the second and 40 to 47 from the third, worked on paper by
-hand calculation; the change is not built yet, and their fixes are in its
-present text. Where a later case changes the fix of an earlier one (cases 25
+hand calculation; their fixes are in the change's text, and its build is not
+merged yet. A review of the landed converter at commit afc7d0d, which read its
+netlists, benches and notes and ran one deck, added cases 48 to 52. Where a later case changes the fix of an earlier one (cases 25
 and 29 by 33 and 37, 33 by 40), the later one stands. The third review also
 asked whether the gain boosters fit the specification's plain folded cascodes,
 which case 19 answers. Each line says how the design answers it and which
@@ -517,3 +518,73 @@ bench, row or test covers it now.
      - a claim too wide
      - The change limits its swing claim to in-range outputs.
      - ``tm_ref`` at ss_cold.
+   * - 48
+     - ``ota_settle`` joined C1's top plate straight to the summing node and
+       sampled through 40 um and 80 um gates, and ``ota_stab`` had the same
+       stand-ins. With the network's ``sw_top`` and ``sw_tg`` in their places,
+       ss_cold took 150.5 and 153.4 ns against 120 ns, with a tail of about
+       21 ns time constant.
+     - misses ``ota_settle`` at ss_cold
+     - The OTA benches are built from the network's own switch cells:
+       ``benches/stage_loop.spice`` driven by the phase generator and the
+       drivers of ``spice/clocks.spice``, and ``benches/ota_stage.spice`` with
+       the cells held in the analysed phase. The tail came from the
+       resistance in series with C1 during the transfer (a transmission gate
+       at VCM is 4.1 kOhm at ss_cold, the top switch 1.35 kOhm), so the C1 and
+       C3 transfer switches are two ``sw_top`` wide and their switches to VCM
+       three ``sw_tg`` wide. The extracted OTA now settles in 107.1 ns at
+       ss_cold and 109.5 ns at ss.
+     - ``ota_settle`` in both configurations at every corner; ``ota_pm``,
+       ``ota_cm_pm`` and ``ota_az_pm`` from ``ota_stab``.
+   * - 49
+     - The CMFB sense pairs starve at ss_cold: ``ota_cm_err`` reads -26.1 mV,
+       and in a whole conversion at ss_cold (-0.4634 V, code 35) both output
+       common modes sat 17 to 43 mV below VCM, 19 mV even with no
+       differential output.
+     - misses ``ota_cm_err``; bears on ``ota_settle`` and the ends of the
+       range
+     - Open. The divider of ``doc/cmfb_change.rst`` was built, drawn and
+       extracted (design notes, OTA, attempts 4 to 8). It meets the row on
+       its schematic without mismatch and gave the ideal codes at tt and
+       ss_cold, but on its extracted layout ``ota_settle`` takes 136.1 ns at
+       ss_cold, and three mismatch samples spread the error from -28.3 to
+       +15.8 mV, so it is not merged.
+     - ``ota_cm_err`` and the new ``ota_cm_err_mismatch`` (10 fixed-seed
+       samples at ss_cold), both in ``signoff/pending``.
+   * - 50
+     - The ``drv`` cell gave GB from the a22oi output and G one inverter
+       later, so the top-plate dummies of C1, C3 and C5 turned on before
+       their switch opened and cancelled nothing.
+     - offset budget (``stage_offset``)
+     - GB now follows G through an inverter, as in the other drivers. On six
+       samples at ss_cold the old order gave 40 uV rms against 32 uV with
+       the new one, on the same switches.
+     - ``stage_offset`` over 40 samples at ss and ss_cold (still open, with
+       the wider transfer switches of case 48); ``open_order``.
+   * - 51
+     - The codes at the ends of the range leaned outward (-0.4634 V gave 35
+       at ss_cold against the ideal 37, +0.4985 V gave 1023 against 1022),
+       and the loss of 0.44 % a bit that was left came from the OTA's
+       coupling of 2.3 fF from each input to the output of the same side.
+     - ``adc_dc`` without margin at ss_cold
+     - The OTA's input tracks run between VSS tracks, and the same-side
+       coupling fell below 0.001 fF on the extraction.
+     - ``refresh_gain`` (outside CI) at tt and ss_cold; ``adc_dc`` at every
+       corner.
+   * - 52
+     - Claims that did not match the runs: case 17 named 98 ns for the
+       extracted OTA at ss_cold where a rerun gave 106.5 ns; the gap-chain
+       comment in ``spice/clocks.spice`` held the gap above 1 ns at ff
+       (1.16 ns) while the notes gave 0.98 ns at tt; the README listed
+       ``make ramp`` among recorded runs though only its tt code was
+       repeated on the drawn cells; ``sw_top`` and ``sw_tg`` gave no reason
+       for their widths.
+     - a claim too wide
+     - Each is corrected: the figures name their run, the gap comment gives
+       the gaps measured with the core's drivers on the phase lines (1.69 ns
+       at tt and 1.12 ns at ff from a late phase falling to the other early
+       phase rising), and both switch cells give the on-resistance behind
+       each width.
+     - ``switch_ron`` (``switch_top_rc``, ``switch_tg_rc``); the README's
+       results name their run.
+
