@@ -12,6 +12,14 @@ C {devices/opin.sym} -400 160 0 0 {name=p5 lab=OUTP}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=OUTN}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=VCM}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=IB}
+C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=GATEREF}
+C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=GATEREFB}
+C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=GATEJOIN}
+C {devices/ipin.sym} -400 440 0 0 {name=p12 lab=GATEJOINB}
+C {devices/ipin.sym} -400 480 0 0 {name=p13 lab=OUTREF}
+C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=OUTREFB}
+C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=OUTJOIN}
+C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=OUTJOINB}
 T {signal path} 0 -80 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=FP}
@@ -329,18 +337,18 @@ C {devices/lab_pin.sym} -20 2800 0 0 {name=l207 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 2800 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {same J as M48} 90 2840 0 0 0.2 0.2 {}
 T {common-mode feedback} 0 3140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3220 0 0 {name=M52 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3220 0 0 {name=M52 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3190 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 3250 0 1 {name=l210 sig_type=std_logic lab=SA1}
-C {devices/lab_pin.sym} -20 3220 0 0 {name=l211 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -20 3220 0 0 {name=l211 sig_type=std_logic lab=SGP}
 C {devices/lab_pin.sym} 20 3220 0 1 {name=l212 sig_type=std_logic lab=VSS}
-T {cmfb pair A} 90 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 3220 0 0 {name=M53 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense: 45 um2 for offset, same J as before} 90 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3220 0 0 {name=M53 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 3190 0 1 {name=l213 sig_type=std_logic lab=CMF}
 C {devices/lab_pin.sym} 440 3250 0 1 {name=l214 sig_type=std_logic lab=SA2}
-C {devices/lab_pin.sym} 400 3220 0 0 {name=l215 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 400 3220 0 0 {name=l215 sig_type=std_logic lab=VSB}
 C {devices/lab_pin.sym} 440 3220 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {cmfb pair A} 510 3260 0 0 0.2 0.2 {}
+T {reference side, matched} 510 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 3220 0 0 {name=M54 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 3190 0 1 {name=l217 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 860 3250 0 1 {name=l218 sig_type=std_logic lab=VSS}
@@ -353,18 +361,18 @@ C {devices/lab_pin.sym} 1280 3250 0 1 {name=l222 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 3220 0 0 {name=l223 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1280 3220 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {split tail 5u} 1350 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3220 0 0 {name=M56 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3220 0 0 {name=M56 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 3190 0 1 {name=l225 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1700 3250 0 1 {name=l226 sig_type=std_logic lab=SB1}
-C {devices/lab_pin.sym} 1660 3220 0 0 {name=l227 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1660 3220 0 0 {name=l227 sig_type=std_logic lab=SGN}
 C {devices/lab_pin.sym} 1700 3220 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {cmfb pair B} 1770 3260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3220 0 0 {name=M57 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense: 45 um2 for offset} 1770 3260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 3220 0 0 {name=M57 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 3190 0 1 {name=l229 sig_type=std_logic lab=CMF}
 C {devices/lab_pin.sym} 2120 3250 0 1 {name=l230 sig_type=std_logic lab=SB2}
-C {devices/lab_pin.sym} 2080 3220 0 0 {name=l231 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 2080 3220 0 0 {name=l231 sig_type=std_logic lab=VSB}
 C {devices/lab_pin.sym} 2120 3220 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {cmfb pair B} 2190 3260 0 0 0.2 0.2 {}
+T {reference side, matched} 2190 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3440 0 0 {name=M58 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3410 0 1 {name=l233 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 20 3470 0 1 {name=l234 sig_type=std_logic lab=VSS}
@@ -396,11 +404,210 @@ C {sg13g2_pr/rppd.sym} 600 3860 0 0 {name=R3 w=0.5e-6 l=54.2u model=rppd body=VS
 C {devices/lab_pin.sym} 600 3830 0 1 {name=l249 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 3890 0 1 {name=l250 sig_type=std_logic lab=RP}
 T {28k: top Vds 0.14 V} 620 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 3860 0 0 {name=R4 w=0.5e-6 l=136u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 3860 0 0 {name=R4 w=0.5e-6 l=48.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 3830 0 1 {name=l251 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 900 3890 0 1 {name=l252 sig_type=std_logic lab=SA2}
-T {70k: linear to +-0.35 V} 920 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 3860 0 0 {name=R5 w=0.5e-6 l=136u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {25k: linear to +-0.2 V at the gate} 920 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3860 0 0 {name=R5 w=0.5e-6 l=48.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 3830 0 1 {name=l253 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1200 3890 0 1 {name=l254 sig_type=std_logic lab=SB2}
-T {70k} 1220 3900 0 0 0.2 0.2 {}
+T {25k} 1220 3900 0 0 0.2 0.2 {}
+T {sense reference VSB} 0 4220 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=M61 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4330 0 1 {name=l301 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 20 4270 0 1 {name=l302 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 4300 0 0 {name=l303 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 4300 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {5u, as the boost tails} 90 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 4300 0 0 {name=R6 w=0.5e-6 l=117u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 420 4270 0 1 {name=l305 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 420 4330 0 1 {name=l306 sig_type=std_logic lab=VR}
+T {60k: tail Vds 0.3 V at tt} 440 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4300 0 0 {name=M62 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4270 0 1 {name=l307 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 860 4330 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 4300 0 0 {name=l309 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 860 4300 0 1 {name=l310 sig_type=std_logic lab=VSS}
+T {replica of the sense device} 930 4340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 4300 0 0 {name=C9 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 4270 0 1 {name=l311 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 1260 4330 0 1 {name=l312 sig_type=std_logic lab=VSS}
+T {0.5 pF: holds VSB through the refresh} 1280 4340 0 0 0.2 0.2 {}
+T {divider P} 0 4560 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 4640 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 4610 0 1 {name=l313 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} 0 4670 0 1 {name=l314 sig_type=std_logic lab=OUTP}
+T {CS 0.15 pF: gate gain 0.5 at speed} 20 4680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 4640 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 4610 0 1 {name=l315 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} 300 4670 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {CP 0.10 pF: CS less the gate and switches} 320 4680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 4640 0 0 {name=C3 model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 4610 0 1 {name=l317 sig_type=std_logic lab=R1GP}
+C {devices/lab_pin.sym} 600 4670 0 1 {name=l318 sig_type=std_logic lab=R1OP}
+T {CR1 0.125 pF: refresh a cycle in 0.55} 620 4680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 4640 0 0 {name=C4 model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 4610 0 1 {name=l319 sig_type=std_logic lab=R2GP}
+C {devices/lab_pin.sym} 900 4670 0 1 {name=l320 sig_type=std_logic lab=VSS}
+T {CR2 equal to CR1: DC gain 0.5} 920 4680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4860 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4830 0 1 {name=l321 sig_type=std_logic lab=R1OP}
+C {devices/lab_pin.sym} 20 4890 0 1 {name=l322 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 4860 0 0 {name=l323 sig_type=std_logic lab=OUTREF}
+C {devices/lab_pin.sym} 20 4860 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {output plate to VCM: min L for injection} 90 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 4860 0 0 {name=M64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 4890 0 1 {name=l325 sig_type=std_logic lab=R1OP}
+C {devices/lab_pin.sym} 440 4830 0 1 {name=l326 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 400 4860 0 0 {name=l327 sig_type=std_logic lab=OUTREFB}
+C {devices/lab_pin.sym} 440 4860 0 1 {name=l328 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 510 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 4860 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 4830 0 1 {name=l329 sig_type=std_logic lab=R1OP}
+C {devices/lab_pin.sym} 860 4890 0 1 {name=l330 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 820 4860 0 0 {name=l331 sig_type=std_logic lab=OUTJOIN}
+C {devices/lab_pin.sym} 860 4860 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {output plate to the output: min L for injection} 930 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 4860 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 4890 0 1 {name=l333 sig_type=std_logic lab=R1OP}
+C {devices/lab_pin.sym} 1280 4830 0 1 {name=l334 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1240 4860 0 0 {name=l335 sig_type=std_logic lab=OUTJOINB}
+C {devices/lab_pin.sym} 1280 4860 0 1 {name=l336 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 1350 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4860 0 0 {name=M67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 4830 0 1 {name=l337 sig_type=std_logic lab=R1GP}
+C {devices/lab_pin.sym} 1700 4890 0 1 {name=l338 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 1660 4860 0 0 {name=l339 sig_type=std_logic lab=GATEREF}
+C {devices/lab_pin.sym} 1700 4860 0 1 {name=l340 sig_type=std_logic lab=VSS}
+T {gate plate to VSB: min L for injection} 1770 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 4860 0 0 {name=M68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 4890 0 1 {name=l341 sig_type=std_logic lab=R1GP}
+C {devices/lab_pin.sym} 2120 4830 0 1 {name=l342 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 2080 4860 0 0 {name=l343 sig_type=std_logic lab=GATEREFB}
+C {devices/lab_pin.sym} 2120 4860 0 1 {name=l344 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 2190 4900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5080 0 0 {name=M69 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 5050 0 1 {name=l345 sig_type=std_logic lab=R1GP}
+C {devices/lab_pin.sym} 20 5110 0 1 {name=l346 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} -20 5080 0 0 {name=l347 sig_type=std_logic lab=GATEJOIN}
+C {devices/lab_pin.sym} 20 5080 0 1 {name=l348 sig_type=std_logic lab=VSS}
+T {gate plate to the sense gate: min L for injection} 90 5120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5080 0 0 {name=M70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 5110 0 1 {name=l349 sig_type=std_logic lab=R1GP}
+C {devices/lab_pin.sym} 440 5050 0 1 {name=l350 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} 400 5080 0 0 {name=l351 sig_type=std_logic lab=GATEJOINB}
+C {devices/lab_pin.sym} 440 5080 0 1 {name=l352 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 510 5120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5080 0 0 {name=M71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 5050 0 1 {name=l353 sig_type=std_logic lab=R2GP}
+C {devices/lab_pin.sym} 860 5110 0 1 {name=l354 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 820 5080 0 0 {name=l355 sig_type=std_logic lab=GATEREF}
+C {devices/lab_pin.sym} 860 5080 0 1 {name=l356 sig_type=std_logic lab=VSS}
+T {CR2 to VSB: min L for injection} 930 5120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5080 0 0 {name=M72 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 5110 0 1 {name=l357 sig_type=std_logic lab=R2GP}
+C {devices/lab_pin.sym} 1280 5050 0 1 {name=l358 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 1240 5080 0 0 {name=l359 sig_type=std_logic lab=GATEREFB}
+C {devices/lab_pin.sym} 1280 5080 0 1 {name=l360 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 1350 5120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5080 0 0 {name=M73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 5050 0 1 {name=l361 sig_type=std_logic lab=R2GP}
+C {devices/lab_pin.sym} 1700 5110 0 1 {name=l362 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} 1660 5080 0 0 {name=l363 sig_type=std_logic lab=GATEJOIN}
+C {devices/lab_pin.sym} 1700 5080 0 1 {name=l364 sig_type=std_logic lab=VSS}
+T {CR2 to the sense gate: min L for injection} 1770 5120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5080 0 0 {name=M74 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 5110 0 1 {name=l365 sig_type=std_logic lab=R2GP}
+C {devices/lab_pin.sym} 2120 5050 0 1 {name=l366 sig_type=std_logic lab=SGP}
+C {devices/lab_pin.sym} 2080 5080 0 0 {name=l367 sig_type=std_logic lab=GATEJOINB}
+C {devices/lab_pin.sym} 2120 5080 0 1 {name=l368 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 2190 5120 0 0 0.2 0.2 {}
+T {divider N} 0 5420 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5500 0 0 {name=C5 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 5470 0 1 {name=l369 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} 0 5530 0 1 {name=l370 sig_type=std_logic lab=OUTN}
+T {CS 0.15 pF: gate gain 0.5 at speed} 20 5540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 5500 0 0 {name=C6 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 5470 0 1 {name=l371 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} 300 5530 0 1 {name=l372 sig_type=std_logic lab=VSS}
+T {CP 0.10 pF: CS less the gate and switches} 320 5540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 5500 0 0 {name=C7 model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 5470 0 1 {name=l373 sig_type=std_logic lab=R1GN}
+C {devices/lab_pin.sym} 600 5530 0 1 {name=l374 sig_type=std_logic lab=R1ON}
+T {CR1 0.125 pF: refresh a cycle in 0.55} 620 5540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 5500 0 0 {name=C8 model=cap_cmim w=9.1e-6 l=9.1e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 5470 0 1 {name=l375 sig_type=std_logic lab=R2GN}
+C {devices/lab_pin.sym} 900 5530 0 1 {name=l376 sig_type=std_logic lab=VSS}
+T {CR2 equal to CR1: DC gain 0.5} 920 5540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5720 0 0 {name=M75 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 5690 0 1 {name=l377 sig_type=std_logic lab=R1ON}
+C {devices/lab_pin.sym} 20 5750 0 1 {name=l378 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -20 5720 0 0 {name=l379 sig_type=std_logic lab=OUTREF}
+C {devices/lab_pin.sym} 20 5720 0 1 {name=l380 sig_type=std_logic lab=VSS}
+T {output plate to VCM: min L for injection} 90 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5720 0 0 {name=M76 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 5750 0 1 {name=l381 sig_type=std_logic lab=R1ON}
+C {devices/lab_pin.sym} 440 5690 0 1 {name=l382 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 400 5720 0 0 {name=l383 sig_type=std_logic lab=OUTREFB}
+C {devices/lab_pin.sym} 440 5720 0 1 {name=l384 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 510 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5720 0 0 {name=M77 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 5690 0 1 {name=l385 sig_type=std_logic lab=R1ON}
+C {devices/lab_pin.sym} 860 5750 0 1 {name=l386 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 820 5720 0 0 {name=l387 sig_type=std_logic lab=OUTJOIN}
+C {devices/lab_pin.sym} 860 5720 0 1 {name=l388 sig_type=std_logic lab=VSS}
+T {output plate to the output: min L for injection} 930 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5720 0 0 {name=M78 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 5750 0 1 {name=l389 sig_type=std_logic lab=R1ON}
+C {devices/lab_pin.sym} 1280 5690 0 1 {name=l390 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1240 5720 0 0 {name=l391 sig_type=std_logic lab=OUTJOINB}
+C {devices/lab_pin.sym} 1280 5720 0 1 {name=l392 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 1350 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5720 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 5690 0 1 {name=l393 sig_type=std_logic lab=R1GN}
+C {devices/lab_pin.sym} 1700 5750 0 1 {name=l394 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 1660 5720 0 0 {name=l395 sig_type=std_logic lab=GATEREF}
+C {devices/lab_pin.sym} 1700 5720 0 1 {name=l396 sig_type=std_logic lab=VSS}
+T {gate plate to VSB: min L for injection} 1770 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5720 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 5750 0 1 {name=l397 sig_type=std_logic lab=R1GN}
+C {devices/lab_pin.sym} 2120 5690 0 1 {name=l398 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 2080 5720 0 0 {name=l399 sig_type=std_logic lab=GATEREFB}
+C {devices/lab_pin.sym} 2120 5720 0 1 {name=l400 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 2190 5760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5940 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 5910 0 1 {name=l401 sig_type=std_logic lab=R1GN}
+C {devices/lab_pin.sym} 20 5970 0 1 {name=l402 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} -20 5940 0 0 {name=l403 sig_type=std_logic lab=GATEJOIN}
+C {devices/lab_pin.sym} 20 5940 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {gate plate to the sense gate: min L for injection} 90 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 5940 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 5970 0 1 {name=l405 sig_type=std_logic lab=R1GN}
+C {devices/lab_pin.sym} 440 5910 0 1 {name=l406 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} 400 5940 0 0 {name=l407 sig_type=std_logic lab=GATEJOINB}
+C {devices/lab_pin.sym} 440 5940 0 1 {name=l408 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 510 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 5940 0 0 {name=M83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 860 5910 0 1 {name=l409 sig_type=std_logic lab=R2GN}
+C {devices/lab_pin.sym} 860 5970 0 1 {name=l410 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 820 5940 0 0 {name=l411 sig_type=std_logic lab=GATEREF}
+C {devices/lab_pin.sym} 860 5940 0 1 {name=l412 sig_type=std_logic lab=VSS}
+T {CR2 to VSB: min L for injection} 930 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 5940 0 0 {name=M84 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 5970 0 1 {name=l413 sig_type=std_logic lab=R2GN}
+C {devices/lab_pin.sym} 1280 5910 0 1 {name=l414 sig_type=std_logic lab=VSB}
+C {devices/lab_pin.sym} 1240 5940 0 0 {name=l415 sig_type=std_logic lab=GATEREFB}
+C {devices/lab_pin.sym} 1280 5940 0 1 {name=l416 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 1350 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5940 0 0 {name=M85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1700 5910 0 1 {name=l417 sig_type=std_logic lab=R2GN}
+C {devices/lab_pin.sym} 1700 5970 0 1 {name=l418 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} 1660 5940 0 0 {name=l419 sig_type=std_logic lab=GATEJOIN}
+C {devices/lab_pin.sym} 1700 5940 0 1 {name=l420 sig_type=std_logic lab=VSS}
+T {CR2 to the sense gate: min L for injection} 1770 5980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 5940 0 0 {name=M86 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 5970 0 1 {name=l421 sig_type=std_logic lab=R2GN}
+C {devices/lab_pin.sym} 2120 5910 0 1 {name=l422 sig_type=std_logic lab=SGN}
+C {devices/lab_pin.sym} 2080 5940 0 0 {name=l423 sig_type=std_logic lab=GATEJOINB}
+C {devices/lab_pin.sym} 2120 5940 0 1 {name=l424 sig_type=std_logic lab=VDD}
+T {pmos half, mid-rail levels} 2190 5980 0 0 0.2 0.2 {}
