@@ -14,7 +14,7 @@ xbias vdd 0 vcmo ib vcmi bias_ota_lean
 
 * Replicas of the sense devices and tails, driven from copies of the OTA's nodes, so that their
 * saturation margins can be read on the schematic and the extracted OTA alike.
-.subckt margins vdd sgp sgn vsb sa1 sa2 sb1 sb2 cmf vbn
+.subckt margins sgp sgn vsb sa1 sa2 sb1 sb2 cmd cmf vbn
 ecg1 g1 0 sgp 0 1
 ecg2 g2 0 sgn 0 1
 ecvsb gv 0 vsb 0 1
@@ -23,10 +23,11 @@ ecs2 s2 0 sa2 0 1
 ecs3 s3 0 sb1 0 1
 ecs4 s4 0 sb2 0 1
 ecd d5 0 cmf 0 1
+ecdd d7 0 cmd 0 1
 ecb b6 0 vbn 0 1
-xsa vdd g1 s1 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
+xsa d7 g1 s1 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
 xra d5 gv s2 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
-xsb vdd g2 s3 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
+xsb d7 g2 s3 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
 xrb d5 gv s4 0 sg13_lv_nmos w=30u l=1.5u ng=2 m=1
 xta1 s1 b6 0 0 sg13_lv_nmos w=20u l=2u ng=2 m=1
 xta2 s2 b6 0 0 sg13_lv_nmos w=20u l=2u ng=2 m=1
@@ -74,8 +75,8 @@ xst vdd vcmi vcmo vcmr ib a_p a_n a_p a_n outp outn sp sn st stb st stb
 xsrc xst.xota.vsb outp outn vcmo hp hn sense_src
 xhp hp xst.xota.sgp st stb 0 sw_top
 xhn hn xst.xota.sgn st stb 0 sw_top
-xm vdd xst.xota.sgp xst.xota.sgn xst.xota.vsb xst.xota.sa1 xst.xota.sa2 xst.xota.sb1 xst.xota.sb2
-+ xst.xota.cmf xst.xota.vbn margins
+xm xst.xota.sgp xst.xota.sgn xst.xota.vsb xst.xota.sa1 xst.xota.sa2 xst.xota.sb1 xst.xota.sb2
++ xst.xota.cmd xst.xota.cmf xst.xota.vbn margins
 .ends cm_copy
 xa vdd p1e p2e p1l p2l st stb outp_a outn_a vcmo_a cm_copy vod=0
 xb vdd p1e p2e p1l p2l st stb outp_b outn_b vcmo_b cm_copy vod=0.25

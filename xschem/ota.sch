@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} 20 2800 0 1 {name=l208 sig_type=std_logic lab=VDD}
 T {same J as M48} 90 2840 0 0 0.2 0.2 {}
 T {common-mode feedback} 0 3140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3220 0 0 {name=M52 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 3190 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 3190 0 1 {name=l209 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 20 3250 0 1 {name=l210 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} -20 3220 0 0 {name=l211 sig_type=std_logic lab=SGP}
 C {devices/lab_pin.sym} 20 3220 0 1 {name=l212 sig_type=std_logic lab=VSS}
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 1240 3220 0 0 {name=l223 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1280 3220 0 1 {name=l224 sig_type=std_logic lab=VSS}
 T {split tail 5u} 1350 3260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 3220 0 0 {name=M56 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1700 3190 0 1 {name=l225 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1700 3190 0 1 {name=l225 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 1700 3250 0 1 {name=l226 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1660 3220 0 0 {name=l227 sig_type=std_logic lab=SGN}
 C {devices/lab_pin.sym} 1700 3220 0 1 {name=l228 sig_type=std_logic lab=VSS}
@@ -391,6 +391,12 @@ C {devices/lab_pin.sym} 860 3410 0 1 {name=l242 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 3440 0 0 {name=l243 sig_type=std_logic lab=CMF}
 C {devices/lab_pin.sym} 860 3440 0 1 {name=l244 sig_type=std_logic lab=VDD}
 T {cmfb diode 10u} 930 3480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 3440 0 0 {name=M87 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1280 3470 0 1 {name=l600 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 1280 3410 0 1 {name=l601 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1240 3440 0 0 {name=l602 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 1280 3440 0 1 {name=l603 sig_type=std_logic lab=VDD}
+T {copy of M60: sense drains at the CMF level, no DIBL offset} 1350 3480 0 0 0.2 0.2 {}
 T {resistors and wire loads} 0 3780 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 3860 0 0 {name=R1 w=0.5e-6 l=19.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 3830 0 1 {name=l245 sig_type=std_logic lab=IB}
