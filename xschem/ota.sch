@@ -39,13 +39,13 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {tail: 10x ref, 100u} 930 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M3 l=1u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M3 l=1u w=222u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l13 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l15 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {fixed top: ~55u at 0.13 V} 1350 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M4 l=1u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed top: ~55u at 0.13 V, trimmed to centre the CM over the corners} 1350 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=M4 l=1u w=222u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l17 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l19 sig_type=std_logic lab=VBP}
@@ -410,14 +410,14 @@ C {sg13g2_pr/rppd.sym} 600 3860 0 0 {name=R3 w=0.5e-6 l=54.2u model=rppd body=VS
 C {devices/lab_pin.sym} 600 3830 0 1 {name=l249 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 3890 0 1 {name=l250 sig_type=std_logic lab=RP}
 T {28k: top Vds 0.14 V} 620 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 3860 0 0 {name=R4 w=0.5e-6 l=48.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 3860 0 0 {name=R4 w=0.5e-6 l=29.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 3830 0 1 {name=l251 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 900 3890 0 1 {name=l252 sig_type=std_logic lab=SA2}
-T {25k: linear to +-0.2 V at the gate} 920 3900 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 3860 0 0 {name=R5 w=0.5e-6 l=48.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {15k: linear to +-0.15 V at the gate, 1.5x the CM gain of 25k} 920 3900 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3860 0 0 {name=R5 w=0.5e-6 l=29.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 3830 0 1 {name=l253 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1200 3890 0 1 {name=l254 sig_type=std_logic lab=SB2}
-T {25k} 1220 3900 0 0 0.2 0.2 {}
+T {15k} 1220 3900 0 0 0.2 0.2 {}
 T {sense reference VSB} 0 4220 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=M61 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4330 0 1 {name=l301 sig_type=std_logic lab=VSB}
@@ -428,7 +428,7 @@ T {5u, as the boost tails} 90 4340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 4300 0 0 {name=R6 w=0.5e-6 l=117u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 4270 0 1 {name=l305 sig_type=std_logic lab=VSB}
 C {devices/lab_pin.sym} 420 4330 0 1 {name=l306 sig_type=std_logic lab=VR}
-T {60k: tail Vds 0.3 V at tt} 440 4340 0 0 0.2 0.2 {}
+T {60k: VSB 0.53 V at tt and ss_cold; more lifts the tails and, by their Early effect, the CM} 440 4340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 4300 0 0 {name=M62 l=1.5u w=30u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 860 4270 0 1 {name=l307 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 860 4330 0 1 {name=l308 sig_type=std_logic lab=VSS}
