@@ -140,3 +140,111 @@ kept only 29 mV from triode, and over three mismatch samples at ss_cold the
 output common mode spread from -9.5 to +31.4 mV, because the pairs' offset
 (about 3.5 mV, one sigma) counts twice at the output. The next build needs
 larger pairs and a flatter VSB.
+
+Built circuit
+-------------
+
+The second schematic build is ``xschem/ota.sch``. Its pins follow the phase
+use above, one pair of gate nets (high on for NMOS, B on for PMOS) per
+refresh group:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Closes
+     - OTA1 / OTA2
+   * - GATEREF, GATEREFB
+     - gate plates of CR1 and CR2 to VSB
+     - P1E / P2E
+   * - GATEJOIN, GATEJOINB
+     - gate plates of CR1 and CR2 to the sense gate
+     - P2E / P1E
+   * - OUTREF, OUTREFB
+     - output plate of CR1 to VCM
+     - P1L / P2L
+   * - OUTJOIN, OUTJOINB
+     - output plate of CR1 to the output
+     - P2L / P1L
+
+Each group is driven by a ``drv`` cell with its enable tied high. The values
+differ from the reviewed text as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Built
+     - Why
+   * - CS, CP, CR1, CR2
+     - 0.15, 0.10, 0.125, 0.125 pF cap_cmim, sense gate on the top plates
+     - CP is lowered for the gate and switch capacitance, as in the first build
+   * - Refresh switches
+     - all twelve are transmission gates, 1 um NMOS and 1 um PMOS at 0.13 um,
+       no dummies
+     - a PMOS alone does not refresh the low side at ss_cold
+   * - Sense pairs
+     - 30u/1.5u, split 5 uA tails as before, 15 kOhm degeneration (was 70)
+     - the gate swing is only +-0.125 V, and the lower degeneration raises the
+       common-mode gain against the corner spread of the current balance
+   * - Sense-side drains
+     - into M87, a copy of the CMF diode M60 (new)
+     - with the sense devices on VDD, DIBL gave each pair a 10 mV offset at
+       ss_cold (20 mV at the output)
+   * - VSB
+     - a replica of the sense device (M62) under 60 kOhm rppd, fed 5 uA from
+       VBP (M61), 0.5 pF; 0.53 V at tt and ss_cold, 0.51 V at ss, 0.54 V at
+       ff
+     - every 0.1 V of VSB raises the common mode about 20 mV at ss_cold through
+       the tails' Early effect, so VSB is kept flat and low. The tails keep at
+       least 72 mV from triode (ss_cold, outputs at +-0.25 V)
+   * - M3, M4
+     - 222 um (was 220)
+     - centres the error between tt and ss_cold
+
+The bench-only DC path of 1 TOhm left each sense gate held by 1 pS, next to
+gmin, and the operating point failed. ``ota_stab`` holds the gates from VSB +
+(OUT - VCM)/2 through 1 GH, which is open from 100 Hz up. ``ota_cm`` holds
+them through an ``sw_top`` that opens at 40 ns, together with the auto-zero
+switch that stores +-0.25 V on CO, so the judged states after eight refresh
+cycles rest on the refresh alone. OTAs that only load the bias cell keep
+their dividers in the refresh state with a 1 MOhm path.
+
+The figures below are schematic figures (``signoff sim ... --schematic``)
+of commit 7882088. The error is the worst of the ends of the last join and
+refresh halves with the outputs at 0 and +-0.25 V per side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - ``ota_cm``, output common-mode error (mV)
+     - +13.4
+     - +13.7
+     - -11.8
+     - +9.8
+   * - ``ota_cm``, VSB (V)
+     - 0.529
+     - 0.512
+     - 0.529
+     - 0.538
+   * - ``ota_cm``, highest sense gate (V)
+     - 0.658
+     - 0.641
+     - 0.653
+     - 0.666
+   * - ``ota_cm``, least saturation margin of a sense device or tail (mV)
+     - 115
+     - 93
+     - 72
+     - 136
+
+Without mismatch the row is met at every corner. Over mismatch it is not:
+the first three fixed-seed samples at ss_cold (nine OTAs, one per copy of
+the bench) read from -28.3 to +15.8 mV, about the spread of the first build,
+so the sense pairs' own offset is not the main term (design notes, OTA).
+

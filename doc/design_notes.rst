@@ -104,6 +104,51 @@ Output common mode low at ss_cold
    C4. That changes the cell's ports and the phase table's use of the resets,
    so it waits for its review. ``ota_cm_err`` stays in ``signoff/pending``.
 
+Output common mode through the switched capacitive divider (attempts 4 to 8)
+   Attempts 1 to 3 sized the directly driven pairs (pending list). The
+   divider of ``doc/cmfb_change.rst`` is built in ``xschem/ota.sch``, and
+   ``ota_cm`` reads the error from a transient with the refresh running
+   (schematic, worst of the ends of the last join and refresh halves with the
+   outputs at 0 and +-0.25 V per side).
+
+   Attempt 4, the first build of the divider, met the row at every corner
+   without mismatch (worst -19.1 mV at ss), but three mismatch samples at
+   ss_cold spread from -9.5 to +31.4 mV.
+
+   Attempt 5 took larger pairs (30u/1.5u), 25 kOhm of degeneration and VSB from
+   a replica of the sense device plus 60 kOhm on 5 uA. It gave -5.3 mV at tt
+   and -28.3 mV at ss_cold. The sense devices drained into VDD while the
+   reference devices drained into the CMF diode, so at ss_cold their
+   drain-source voltages differed by 0.49 V and DIBL put a 10 mV offset on
+   every pair, which the divider doubles at the output.
+
+   Attempt 6 drains the sense devices into M87, a copy of the CMF diode, so
+   both devices of a pair see the same drain voltage: +12.0 mV at tt and
+   -13.2 mV at ss_cold.
+
+   Attempt 7 lowered the degeneration to 15 kOhm for more common-mode gain:
+   +9.9 mV at tt, +9.9 mV at ss, +7.2 mV at ff and -15.3 mV at ss_cold. At
+   ss_cold the outputs at +-0.25 V read 8 mV lower than at mid swing, because
+   the low-side tail sits 72 mV from triode there. Raising VSB to 0.63 V (84
+   kOhm) removed that but moved ss_cold to +11.9 mV, and by the tails' Early
+   effect it would move tt further still, so VSB stays at 60 kOhm.
+
+   Attempt 8 trims the fixed top devices M3 and M4 from 220 to 222 um, which
+   centres the error between tt and ss_cold without mismatch: +13.4 mV at tt,
+   +13.7 mV at ss, +9.8 mV at ff and -11.8 mV at ss_cold. Over mismatch it
+   misses ``ota_cm_err_mismatch``: the first three fixed-seed samples at
+   ss_cold hold nine independent OTAs (one in each of the bench's three
+   copies), which read from -28.3 to +15.8 mV (mean -15 mV, about 12 mV one
+   sigma). The larger pairs and the matched drains did not shrink the spread
+   of the first build, so the pairs' own offset is not what dominates. The
+   CMFB has to absorb every error of the fixed current balance of the output
+   branch (M3 and M4 against the input tail and the sinks, through the VBP
+   and VBN chains), and with 5 uA tails and a mirror gain of 5 it turns 1 uA
+   of imbalance into about 6 mV at the output. The next step is a higher
+   common-mode transconductance (a larger share of the top current under
+   CMFB, or larger bias diodes for the VBP and VBN chains), checked by the
+   mismatch row at ss_cold.
+
 Extracted OTA four times slower than its schematic
    Magic extracts every finger as a device of its own, so the OTA became 268
    devices instead of 60 and ``ota_settle`` took 6 CPU minutes at ss_cold.
