@@ -243,6 +243,20 @@ refresh halves with the outputs at 0 and +-0.25 V per side.
      - 72
      - 136
 
+   * - ``ota_stab``, worst transfer, auto-zero and CM margin (deg)
+     - 95.7, 103.6, 98.4
+     - 103.8, 107.0, 100.7
+     - 113.9, 95.1, 101.4
+     - 91.4, 101.2, 97.4
+   * - ``ota_stab``, OTA DC gain at mid swing and at +-0.25 V (dB)
+     - 77.2, 75.7
+     - 70.6, 62.2
+     - 79.7, 77.8
+     - 81.5, 80.7
+
+On the drawn OTA with the divider as extracted at 21:08 (the layout branch),
+``ota_stab`` at tt gives 95.6, 103.5 and 99.1 degrees and 77.2 and 75.7 dB.
+
 Without mismatch the row is met at every corner. Over mismatch it is not:
 the first three fixed-seed samples at ss_cold (nine OTAs, one per copy of
 the bench) read from -28.3 to +15.8 mV, about the spread of the first build,

@@ -945,5 +945,8 @@ output common-mode error is outside the +-20 mV of ``ota_cm_err`` at all four,
 which is the same open fault as at ss_cold. At ff_hot_low the OTA's gain falls
 to 51.9 dB with the outputs at +-0.25 V per side. Its cause was not analysed
 yet; the output stack's headroom at 105 C and 1.08 V, with the common mode
-23 mV high, is the first place to look. Both stand in ``signoff/pending`` under
+23 mV high, is the first place to look. With the divider sense it reads 70.7 dB at mid
+swing and 49.4 dB at +-0.25 V (``signoff sim
+signoff/crossings/caudal-cycle-crossings.toml ota_stab --corner ff_hot_low
+--schematic --samples 0``, commit 7882088). Both stand in ``signoff/pending`` under
 ``crossings_ota``.
