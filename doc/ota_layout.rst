@@ -55,6 +55,43 @@ port, also gets a vertical metal5 spine at the cell's edge, P half and VDD-side
 nets on the left and N half and VSS-side nets on the right, which keeps the two
 halves wired alike and the complementary tracks apart.
 
+The input tracks are shielded from the outputs. In the channel above the input
+pair row, INN and INP take the two top tracks, with a VSS track below them and a
+VSS shield track above them, both running from the input spines to the VSS spine.
+The output tracks of that channel lie below the lower VSS track, so no output
+stub crosses an input track, and the input spines are the innermost ones, so no
+other spine crosses the input tracks either.
+
 The ports (VDD, VSS, INP, INN, OUTP, OUTN, VCM, IB) and the internal net CMF are
 labelled on their metal5 spines in the top cell. ``benches/ota_stab.sp`` probes
 ``xota.cmf`` and finds it on the extracted netlist.
+
+Input to output coupling
+------------------------
+
+A coupling from an input to the output of the same side puts a share of the
+output into the summing node, and in the converter it mixes a share of the
+residue into the refreshed reference. Only the difference between the same-side
+and the opposite-side coupling matters, and it should stay below 0.1 fF. The
+figures below are the coupling capacitors between the nets in the extracted
+layout (``make layout``, then the ``Cw`` elements of
+``build/extracted/ota.spice``). Magic extracts capacitance only, with a
+sidewall halo of 8 um, and prints every coupling down to 1 aF.
+
+==============  ==================================  ===============
+Coupling (fF)   Without shields (commit afc7d0d)    Shielded inputs
+==============  ==================================  ===============
+INP to OUTP     2.282                               below 0.001
+INP to OUTN     below 0.001                         below 0.001
+INN to OUTN     2.363                               below 0.001
+INN to OUTP     below 0.001                         below 0.001
+INP to INN      1.951                               2.448
+INP, total      33.2                                40.9
+INN, total      31.6                                39.8
+==============  ==================================  ===============
+
+Without shields, INP and OUTP ran on metal3 at 1.4 um pitch for 63 um between
+the input pair and the left spines, with only the unused OUTN track position
+between them, and INN and OUTN did the same on the right. The shields add about
+8 fF from each input to VSS, which is small beside the gate capacitance of the
+input pair.

@@ -98,6 +98,9 @@ set resistor_rows {
 set ports {VDD VSS INP INN OUTP OUTN VCM IB}
 set labels {CMF}
 
+# input tracks go on top of their channel between VSS tracks, and their spines innermost
+set inputs {INP INN}
+
 # spines of the P half on the left, of the N half on the right, so the two halves are wired alike
 set left_nets {INP FP XP GP HP OUTP DP EP SP TP FQP SA1 SA2 VDD VBP CMF VCM IB RP VCP Z1 W1}
 
@@ -258,9 +261,13 @@ set resistor_top [expr {$y - 2.5 + 1.0}]
 
 # a channel is opened once the row below it has listed its nets
 proc channel_nets {channel} {
-    global taps
+    global taps inputs
     if {![dict exists $taps $channel]} { return {} }
-    return [lsort [dict keys [dict get $taps $channel]]]
+    set nets [lsort [dict keys [dict get $taps $channel]]]
+    set shielded [lmap net $inputs { expr {$net in $nets ? $net : [continue]} }]
+    if {![llength $shielded]} { return $nets }
+    set others [lmap net $nets { expr {$net in $shielded || $net eq "VSS" ? [continue] : $net} }]
+    return [concat $others VSS $shielded SHIELD]
 }
 
 set channel_base [dict create]
@@ -359,7 +366,8 @@ set net_channels [dict create]
 dict for {channel nets} $taps {
     foreach net [dict keys $nets] { dict lappend net_channels $net $channel }
 }
-foreach net [lsort [dict keys $net_channels]] {
+foreach net [concat $inputs [lsort [dict keys $net_channels]]] {
+    if {$net in $spine_nets} { continue }
     if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} { lappend spine_nets $net }
 }
 set spine_x0 [expr {$half_width + 1.0}]
@@ -394,6 +402,10 @@ dict for {channel nets} $taps {
             set xs [lsort -real $xs]
             via_stack $spine_x($net) $yt 3 5
         }
+        if {$net eq "VSS" && "SHIELD" in [channel_nets $channel]} {
+            lappend xs {*}[lmap input $inputs { set spine_x($input) }]
+            set xs [lsort -real $xs]
+        }
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
         set x2 [expr {max($x2, $x1 + 0.5)}]
@@ -401,6 +413,16 @@ dict for {channel nets} $taps {
         lappend track_span($net) $yt
     }
 }
+# shield above the input tracks, as wide as the VSS track below them
+dict for {channel nets} $taps {
+    if {"SHIELD" ni [channel_nets $channel]} { continue }
+    set yt [track_y $channel SHIELD]
+    set xs [lsort -real [concat $spine_x(VSS) [lmap input $inputs { set spine_x($input) }]]]
+    rect m3 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - $track_width / 2.0}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + $track_width / 2.0}]
+    via_stack $spine_x(VSS) $yt 3 5
+    lappend track_span(VSS) $yt
+}
+
 foreach net $spine_nets {
     set ys [lsort -real $track_span($net)]
     set xs $spine_x($net)
