@@ -1,4 +1,4 @@
-# Generates doc/ota.png from build/gds/ota.gds (make ota-png).
+# Generates doc/ota.png from build/gds/ota.gds (make pictures).
 import os
 import sys
 
@@ -15,4 +15,4 @@ view.load_layout(gds, True)
 view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1200, 1100, 0, 0, 0, view.box(), False)
+view.save_image_with_options(png, 1000, 1300, 0, 0, 0, view.box(), False)
