@@ -85,7 +85,8 @@ The tracks of a channel are stacked in three groups:
 
 * The switching lines (GATEREF, GATEREFB, GATEJOIN, GATEJOINB, OUTREF,
   OUTREFB, OUTJOIN, OUTJOINB) take the bottom tracks, so a switch's gate stub is
-  about 1 um long.
+  about 1 um long. Their tracks run out to both sides, so they cross the stubs
+  of both halves alike.
 * The other nets follow in alphabetical order.
 * The quiet nets take the top tracks between a VSS track below and a VSS
   shield track above. They are the inputs (INP, INN) and the nodes of the
@@ -148,25 +149,27 @@ the channel and the quiet tracks at the top, the largest couplings left are:
 ========================  ======  ======
 Coupling                  P side  N side
 ========================  ======  ======
-sense gate to output      1.107   1.110
-sense gate to GATEJOIN    0.388   0.561
+sense gate to output      1.107   1.109
+sense gate to GATEJOIN    0.549   0.555
 sense gate to GATEJOINB   0.388   0.392
-R1G to output             0.201   0.203
+sense gate to GATEREF     0.124   0.129
+R1G to output             0.201   0.202
 R1G to R1O                1.299   1.300
-R1G to GATEREF            0.302   0.231
-R2G to output             0.062   0.064
+R1G to GATEREF            0.261   0.261
+R2G to output             0.062   0.063
 ========================  ======  ======
 
-VSB couples 1.039 fF to GATEREF and 0.936 fF to GATEREFB, from the four
+VSB couples 1.024 fF to GATEREF and 0.919 fF to GATEREFB, from the four
 gate-side switches of each side that connect to it.
 
 The 1.1 fF from a sense gate to its output and the 1.3 fF from R1G to R1O are
 the fringe of the capacitor's own top plate to its bottom plate rim, so they
 add about 0.8 % and 1 % to CS and CR1. Complementary lines move in opposite
 directions, so only the difference between a line and its complement injects
-charge, at most 0.17 fF on a sense gate and 0.10 fF on VSB.
+charge, at most 0.16 fF on a sense gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and
+0.26 fF on VSB.
 
 The wiring also loads the divider nodes to ground (totals over all nets:
-SGP 77.6, SGN 78.6, R1GP 57.2, R1GN 57.9, R2GP 49.2, R2GN 49.8 fF). About
+SGP 77.7, SGN 78.6, R1GP 57.3, R1GN 58.0, R2GP 49.2, R2GN 49.9 fF). About
 36 fF of each sense gate's is to the VSS shields and 23 fF to its own R1G
 track. The schematic's CP and CR2 have to allow for these loads.

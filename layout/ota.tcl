@@ -364,15 +364,16 @@ proc channel_nets {channel} {
     if {![dict exists $taps $channel]} { return {} }
     set nets [lsort [dict keys [dict get $taps $channel]]]
     set lines [lmap net $nets { expr {$net in $switching ? $net : [continue]} }]
-    set shielded [lmap net $quiet { expr {$net in $nets ? $net : [continue]} }]
-    set others [lmap net $nets { expr {$net in $lines || $net in $shielded ? [continue] : $net} }]
-    if {![llength $shielded]} { return [concat $lines $others] }
-    set others [lmap net $others { expr {$net eq "VSS" ? [continue] : $net} }]
-    set centre [lmap net $shielded { expr {$net in $::centre_nets ? $net : [continue]} }]
-    set shielded [lmap net $shielded { expr {$net in $centre ? [continue] : $net} }]
-    if {![llength $centre]} { return [concat $lines $others VSS $shielded SHIELD] }
-    if {![llength $shielded]} { return [concat $lines $others VSS $centre SHIELD] }
-    return [concat $lines $others FLOOR $centre VSS $shielded SHIELD]
+    set quiet_here [lmap net $quiet { expr {$net in $nets ? $net : [continue]} }]
+    if {![llength $quiet_here]} { return [concat $lines [lmap net $nets { expr {$net in $lines ? [continue] : $net} }]] }
+
+    set centre [lmap net $quiet_here { expr {$net in $::centre_nets ? $net : [continue]} }]
+    set shielded [lmap net $quiet_here { expr {$net in $centre ? [continue] : $net} }]
+    set tracks [concat $lines [lmap net $nets { expr {$net in $lines || $net in $quiet_here || $net eq "VSS" ? [continue] : $net} }]]
+    if {[llength $centre]} { lappend tracks FLOOR {*}$centre }
+    lappend tracks VSS
+    if {[llength $shielded]} { lappend tracks {*}$shielded SHIELD }
+    return $tracks
 }
 
 set channel_base [dict create]
@@ -580,6 +581,12 @@ dict for {channel nets} $taps {
             set xs [lsort -real $xs]
         }
 
+        # a switching line serves both halves and crosses the stubs of both alike
+        if {$net in $switching} {
+            set reach [expr {max(-[lindex $xs 0], [lindex $xs end])}]
+            set xs [list -$reach $reach]
+        }
+
         set x1 [lindex $xs 0]
         set x2 [lindex $xs end]
         set x2 [expr {max($x2, $x1 + 0.5)}]
@@ -589,7 +596,7 @@ dict for {channel nets} $taps {
 }
 # VSS tracks around the quiet tracks, from the outermost quiet spine to the VSS spine
 dict for {channel nets} $taps {
-    if {"SHIELD" ni [channel_nets $channel]} { continue }
+    if {"SHIELD" ni [channel_nets $channel] && "FLOOR" ni [channel_nets $channel]} { continue }
     set xs [list $spine_x(VSS)]
     foreach net $quiet {
         if {![dict exists $nets $net]} { continue }
