@@ -6,7 +6,7 @@ device generators (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``, ``cap_cmim``)
 and wires them. ``make layout`` runs it and writes ``build/gds/ota.gds``. Magic
 writes the rppd resistors without EXTBlock (111/0), so ``layout/extblock.py``
 adds it over each resistor afterwards. ``signoff/ota.toml`` signs the cell off
-on its own. The cell is 190.2 um wide and 258.5 um high.
+on its own. The cell is 182.2 um wide and 258.5 um high.
 
 .. image:: ota.png
 
@@ -96,16 +96,19 @@ The tracks of a channel are stacked in three groups:
 
 No stub of another net reaches above the quiet tracks, so no output or
 switching stub crosses them, and their spines are the innermost ones, so no
-other spine crosses them either. The VSS tracks run from the outermost quiet
-spine to the VSS spine. VSB serves both halves, so it has a spine on each side
-and its tracks run out to both. Beside a gate-side plate, VSB would act as part
-of CR2 in the joining half, which is why it does not share the quiet group.
+other spine crosses them either. The nets of the dividers and VSB have their
+spines just beside the rows of the dividers rather than at the cell's edge,
+which keeps the sense-gate wiring short. The VSS tracks run from the outermost
+quiet spine to the VSS spine. VSB serves both halves, so it has a spine on each
+side and its tracks run out to both. Beside a gate-side plate, VSB would act as
+part of CR2 in the joining half, which is why it does not share the quiet
+group.
 
 The ports (VDD, VSS, INP, INN, OUTP, OUTN, VCM, IB and the eight switching
 lines) are labelled on their metal5 spines at the cell's edge, in the order of
-the schematic's port list. The internal nets CMF, SGP, SGN and VSB are
-labelled too, so benches can probe ``xota.cmf``, ``xota.sgp``, ``xota.sgn``
-and ``xota.vsb`` on the extracted netlist.
+the schematic's port list. The internal nets CMF, SGP, SGN, VSB, SA1, SA2, SB1,
+SB2 and VBN are labelled too, so benches can probe them (``xota.sgp`` for
+example) on the extracted netlist.
 
 Coupling between nets
 ---------------------
@@ -150,26 +153,27 @@ the channel and the quiet tracks at the top, the largest couplings left are:
 Coupling                  P side  N side
 ========================  ======  ======
 sense gate to output      1.107   1.109
-sense gate to GATEJOIN    0.549   0.555
+sense gate to R1O         0.236   0.248
+sense gate to GATEJOIN    0.549   0.554
 sense gate to GATEJOINB   0.388   0.392
 sense gate to GATEREF     0.124   0.129
 R1G to output             0.201   0.202
-R1G to R1O                1.299   1.300
+R1G to R1O                1.301   1.302
 R1G to GATEREF            0.261   0.261
 R2G to output             0.062   0.063
 ========================  ======  ======
 
-VSB couples 1.024 fF to GATEREF and 0.919 fF to GATEREFB, from the four
+VSB couples 1.031 fF to GATEREF and 0.919 fF to GATEREFB, from the four
 gate-side switches of each side that connect to it.
 
 The 1.1 fF from a sense gate to its output and the 1.3 fF from R1G to R1O are
 the fringe of the capacitor's own top plate to its bottom plate rim, so they
-add about 0.8 % and 1 % to CS and CR1. Complementary lines move in opposite
+add about 0.8 % and 1 % to CS and CR1. R1O joins the output in one half, so
+the 0.24 fF from a sense gate to it adds to CS there. Complementary lines move in opposite
 directions, so only the difference between a line and its complement injects
 charge, at most 0.16 fF on a sense gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and
 0.26 fF on VSB.
 
 The wiring also loads the divider nodes to ground (totals over all nets:
-SGP 77.7, SGN 78.6, R1GP 57.3, R1GN 58.0, R2GP 49.2, R2GN 49.9 fF). About
-36 fF of each sense gate's is to the VSS shields and 23 fF to its own R1G
-track. The schematic's CP and CR2 have to allow for these loads.
+SGP 72.1, SGN 73.0, R1GP 51.7, R1GN 52.4, R2GP 45.7, R2GN 46.3 fF). About
+34 fF of each sense gate's load is to VSS and 20 fF to its own R1G. The schematic's CP and CR2 have to allow for these loads.

@@ -141,13 +141,15 @@ set resistor_rows {
 }
 
 set ports {VDD VSS INP INN OUTP OUTN VCM IB GATEREF GATEREFB GATEJOIN GATEJOINB OUTREF OUTREFB OUTJOIN OUTJOINB}
-set labels {CMF SGP SGN VSB}
+set labels {CMF SGP SGN VSB SA1 SA2 SB1 SB2 VBN}
 
 # Inputs, sense gates and the plates that join them go on top of their channel between
 # VSS tracks, and their spines are the innermost, so no output or switching line runs beside them.
 # The track order is symmetric, so that each side sees the same neighbours.
 set quiet {INP INN SGP R1GP R2GP R2GN R1GN SGN VSB}
 set quiet_spines {INP INN SGP SGN R1GP R1GN R2GP R2GN VSB}
+
+set local_nets {SGP SGN R1GP R1GN R2GP R2GN VSB}
 
 # VSB serves both halves, so it gets a spine on each side, and its track lies between VSS
 # tracks below the others, because beside a plate that joins a sense gate it would act as CR2
@@ -539,15 +541,28 @@ foreach net [concat $quiet_spines [lsort [dict keys $net_channels]]] {
     if {$net in $spine_nets} { continue }
     if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} { lappend spine_nets $net }
 }
+# Divider nets have their spines just beside the rows they join, inside the others, which
+# keeps the sense-gate wiring short. Those rows are narrower than the cell.
+set local_x0 0
+foreach net $local_nets {
+    set channels [lsort -integer [dict get $net_channels $net]]
+    foreach width [lrange $row_widths [expr {[lindex $channels 0] - 1}] [expr {[lindex $channels end] - 1}]] {
+        set local_x0 [expr {max($local_x0, $width / 2.0 + 3.0)}]
+    }
+}
+
 set spine_x0 [expr {$half_width + 1.0}]
-set spines(left) 0
-set spines(right) 0
-foreach net $spine_nets {
-    set side [expr {$net in $left_nets ? "left" : "right"}]
-    set offset [expr {$spine_x0 + $spines($side) * $spine_pitch}]
-    set spine_x($net) [expr {$side eq "left" ? -$offset : $offset}]
-    incr spines($side)
-    if {$net in $centre_nets} { incr spines([expr {$side eq "left" ? "right" : "left"}]) }
+foreach kind {local edge} {
+    set spines(left) 0
+    set spines(right) 0
+    foreach net $spine_nets {
+        if {($net in $local_nets) != ($kind eq "local")} { continue }
+        set side [expr {$net in $left_nets ? "left" : "right"}]
+        set offset [expr {($kind eq "local" ? $local_x0 : $spine_x0) + $spines($side) * $spine_pitch}]
+        set spine_x($net) [expr {$side eq "left" ? -$offset : $offset}]
+        incr spines($side)
+        if {$net in $centre_nets} { incr spines([expr {$side eq "left" ? "right" : "left"}]) }
+    }
 }
 
 # a net of both halves has a spine on each side
