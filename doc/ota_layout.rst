@@ -34,11 +34,11 @@ N3           booster NMOS of the P half, M9, the input pair, M10, booster NMOS o
 N4           CMFB tails M54/M55, bias NMOS, tails M58/M59
 P1           booster PMOS of the P half, bias PMOS and M60, booster PMOS of the N half
 P2           M3, M5, M7, M8, M6, M4
-P3           PMOS halves of the refresh switches (M66, M64, then M68 to M74), M61, the
-             N side's in mirror order
-N5           NMOS halves of the output-side switches (M65, M63), sense pair M52/M53,
-             NMOS halves of the gate-side switches (M67 to M73), M62, the N side mirrored
-capacitors   CR1, CS, CR2, CP of the P side (C3, C1, C4, C2), C9, then C6, C8, C5, C7
+P3           PMOS halves of the refresh switches of the P side (M66, M64, then M68 to
+             M74), M61, the N side's in mirror order
+N5           sense pair M52/M53, NMOS halves of the output-side switches (M65, M63) and
+             of the gate-side switches (M67 to M73), M62, the N side mirrored
+capacitors   CS, CP, CR1, CR2 of the P side (C1 to C4), C9, then C8, C7, C6, C5
 R6           the VSB resistor
 ===========  ==========================================================================
 
@@ -49,7 +49,9 @@ drain, gate and source on the rail (VSS for NMOS, VDD for PMOS), so LVS drops
 them. Every transistor row has a substrate or well tap along its bottom, and
 each PMOS row sits in one n-well. The two halves of each refresh switch are
 stacked, the PMOS in P3 under its NMOS in N5, with a gap in P3 where N5 holds
-the sense pair.
+the sense pair. The switches sit under CR1 and CR2, and the sense pair under CS
+and CP. A 1.5 um gap separates the output-side switches from the gate-side
+ones, because VCM beside R1G would act as part of CR2.
 
 In a transistor row the units are aligned at their tops, so a short device
 beside a tall one (a 1 um switch beside the 15 um sense pair) has stubs as short
@@ -152,28 +154,29 @@ the channel and the quiet tracks at the top, the largest couplings left are:
 ========================  ======  ======
 Coupling                  P side  N side
 ========================  ======  ======
-sense gate to output      1.107   1.109
-sense gate to R1O         0.236   0.248
+sense gate to output      1.372   1.371
+sense gate to R1O         0.318   0.342
 sense gate to GATEJOIN    0.549   0.554
 sense gate to GATEJOINB   0.388   0.392
 sense gate to GATEREF     0.124   0.129
-R1G to output             0.201   0.202
-R1G to R1O                1.301   1.302
-R1G to GATEREF            0.261   0.261
-R2G to output             0.062   0.063
+R1G to output             0.032   0.037
+R1G to R1O                1.299   1.300
+R1G to VCM                0.548   0.546
+R1G to GATEREF            0.266   0.266
+R2G to output             0.032   0.034
 ========================  ======  ======
 
 VSB couples 1.031 fF to GATEREF and 0.919 fF to GATEREFB, from the four
 gate-side switches of each side that connect to it.
 
-The 1.1 fF from a sense gate to its output and the 1.3 fF from R1G to R1O are
-the fringe of the capacitor's own top plate to its bottom plate rim, so they
-add about 0.8 % and 1 % to CS and CR1. R1O joins the output in one half, so
-the 0.24 fF from a sense gate to it adds to CS there. Complementary lines move in opposite
+About 1.1 fF of the coupling from a sense gate to its output and the 1.3 fF
+from R1G to R1O are the fringe of the capacitor's own top plate to its bottom
+plate rim, so they add about 0.9 % to CS and 1 % to CR1. R1O joins the output
+in one half, so the 0.3 fF from a sense gate to it adds to CS there. Complementary lines move in opposite
 directions, so only the difference between a line and its complement injects
 charge, at most 0.16 fF on a sense gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and
 0.26 fF on VSB.
 
 The wiring also loads the divider nodes to ground (totals over all nets:
-SGP 72.1, SGN 73.0, R1GP 51.7, R1GN 52.4, R2GP 45.7, R2GN 46.3 fF). About
-34 fF of each sense gate's load is to VSS and 20 fF to its own R1G. The schematic's CP and CR2 have to allow for these loads.
+SGP 68.5, SGN 69.6, R1GP 55.6, R1GN 56.3, R2GP 48.1, R2GN 48.8 fF). About
+31 fF of each sense gate's load is to VSS and 21 fF to its own R1G. The schematic's CP and CR2 have to allow for these loads.
