@@ -135,7 +135,7 @@ INN to OUTN    2.363               below 0.001      below 0.001
 INN to OUTP    below 0.001         below 0.001      below 0.001
 INP to INN     1.951               2.448            2.448
 INP, total     33.2                40.9             40.5
-INN, total     31.6                39.8             39.3
+INN, total     31.6                39.8             39.4
 =============  ==================  ===============  ===============
 
 In commit afc7d0d, INP and OUTP ran on metal3 at 1.4 um pitch for 63 um between
