@@ -6,7 +6,7 @@ device generators (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``, ``cap_cmim``)
 and wires them. ``make layout`` runs it and writes ``build/gds/ota.gds``. Magic
 writes the rppd resistors without EXTBlock (111/0), so ``layout/extblock.py``
 adds it over each resistor afterwards. ``signoff/ota.toml`` signs the cell off
-on its own. The cell is 182.2 um wide and 258.5 um high.
+on its own. The cell is 183.2 um wide and 259.2 um high.
 
 .. image:: ota.png
 
@@ -32,7 +32,7 @@ resistors    R4 and R5 (mirrored), then R2, R1 and R3, each turned to run along 
 N1, N2       M11, M0, M0, M12 in units of 10 fingers (M0 in four units, the others in two)
 N3           booster NMOS of the P half, M9, the input pair, M10, booster NMOS of the N half
 N4           CMFB tails M54/M55, bias NMOS, tails M58/M59
-P1           booster PMOS of the P half, bias PMOS and M60, booster PMOS of the N half
+P1           booster PMOS of the P half, bias PMOS, M60 and M87, booster PMOS of the N half
 P2           M3, M5, M7, M8, M6, M4
 P3           PMOS halves of the refresh switches of the P side (M66, M64, then M68 to
              M74), M61, the N side's in mirror order
@@ -108,8 +108,8 @@ group.
 
 The ports (VDD, VSS, INP, INN, OUTP, OUTN, VCM, IB and the eight switching
 lines) are labelled on their metal5 spines at the cell's edge, in the order of
-the schematic's port list. The internal nets CMF, SGP, SGN, VSB, SA1, SA2, SB1,
-SB2 and VBN are labelled too, so benches can probe them (``xota.sgp`` for
+the schematic's port list. The internal nets CMF, CMD, SGP, SGN, VSB, SA1, SA2,
+SB1, SB2 and VBN are labelled too, so benches can probe them (``xota.sgp`` for
 example) on the extracted netlist.
 
 Coupling between nets
@@ -154,16 +154,16 @@ the channel and the quiet tracks at the top, the largest couplings left are:
 ========================  ======  ======
 Coupling                  P side  N side
 ========================  ======  ======
-sense gate to output      1.372   1.371
-sense gate to R1O         0.318   0.342
+sense gate to output      1.378   1.379
+sense gate to R1O         0.325   0.349
 sense gate to GATEJOIN    0.549   0.554
 sense gate to GATEJOINB   0.388   0.392
 sense gate to GATEREF     0.124   0.129
-R1G to output             0.032   0.037
-R1G to R1O                1.299   1.300
-R1G to VCM                0.548   0.546
+R1G to output             0.032   0.038
+R1G to R1O                1.300   1.300
+R1G to VCM                0.567   0.558
 R1G to GATEREF            0.266   0.266
-R2G to output             0.032   0.034
+R2G to output             0.032   0.035
 ========================  ======  ======
 
 VSB couples 1.031 fF to GATEREF and 0.919 fF to GATEREFB, from the four
@@ -172,11 +172,13 @@ gate-side switches of each side that connect to it.
 About 1.1 fF of the coupling from a sense gate to its output and the 1.3 fF
 from R1G to R1O are the fringe of the capacitor's own top plate to its bottom
 plate rim, so they add about 0.9 % to CS and 1 % to CR1. R1O joins the output
-in one half, so the 0.3 fF from a sense gate to it adds to CS there. Complementary lines move in opposite
-directions, so only the difference between a line and its complement injects
-charge, at most 0.16 fF on a sense gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and
-0.26 fF on VSB.
+in one half, so the 0.3 fF from a sense gate to it adds to CS there.
+
+Complementary lines move in opposite directions, so only the difference
+between a line and its complement injects charge, at most 0.16 fF on a sense
+gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and 0.26 fF on VSB.
 
 The wiring also loads the divider nodes to ground (totals over all nets:
-SGP 68.5, SGN 69.6, R1GP 55.6, R1GN 56.3, R2GP 48.1, R2GN 48.8 fF). About
-31 fF of each sense gate's load is to VSS and 21 fF to its own R1G. The schematic's CP and CR2 have to allow for these loads.
+SGP 68.1, SGN 69.2, R1GP 55.6, R1GN 56.3, R2GP 48.1, R2GN 48.8 fF). About
+31 fF of each sense gate's load is to VSS and 21 fF to its own R1G. The
+schematic's CP and CR2 have to allow for these loads.

@@ -54,11 +54,11 @@ set devices {
     M49 n 20   2   2  {Y2 VBN VSS}
     M50 n 2.5  0.5 1  {VCP VCN Y2}
     M51 p 10   1   1  {VCP VCP RP}
-    M52 n 30   1.5 2  {VDD SGP SA1}
+    M52 n 30   1.5 2  {CMD SGP SA1}
     M53 n 30   1.5 2  {CMF VSB SA2}
     M54 n 20   2   2  {SA1 VBN VSS}
     M55 n 20   2   2  {SA2 VBN VSS}
-    M56 n 30   1.5 2  {VDD SGN SB1}
+    M56 n 30   1.5 2  {CMD SGN SB1}
     M57 n 30   1.5 2  {CMF VSB SB2}
     M58 n 20   2   2  {SB1 VBN VSS}
     M59 n 20   2   2  {SB2 VBN VSS}
@@ -89,6 +89,7 @@ set devices {
     M84 p 1    0.13 1 {R2GN GATEREFB VSB}
     M85 n 1    0.13 1 {R2GN GATEJOIN SGN}
     M86 p 1    0.13 1 {R2GN GATEJOINB SGN}
+    M87 p 20   0.5 2  {CMD CMD VDD}
 }
 
 # rppd, w and l in um, terminals in schematic order
@@ -96,8 +97,8 @@ set resistors {
     R1 0.5 19.2 {IB VBN}
     R2 0.5 54.2 {RN VSS}
     R3 0.5 54.2 {VDD RP}
-    R4 0.5 48.7 {SA1 SA2}
-    R5 0.5 48.7 {SB1 SB2}
+    R4 0.5 29.2 {SA1 SA2}
+    R5 0.5 29.2 {SB1 SB2}
     R6 0.5 117  {VSB VR}
 }
 
@@ -125,7 +126,7 @@ set rows {
     n {X:M54/1 M54/1 M55/1 M55/1 M54/1 X:M54/1
        M45 M46 M23 M24 M39 M40 M41 M44 M50 M49
        X:M58/1 M58/1 M59/1 M59/1 M58/1 X:M58/1}
-    p {M15 M13 M14 M32 M33 M42 M43 M60 M51 M47 M48 M38 M37 M19 M18 M20}
+    p {M15 M13 M14 M32 M33 M42 M43 M60 M87 M51 M47 M48 M38 M37 M19 M18 M20}
     p {M3 M5 M7 M8 M6 M4}
     p {_32.76 M66 M64 _1.5 M68 M70 M72 M74 M61 M86 M84 M82 M80 _1.5 M76 M78 _32.76}
     n {X:M52/1 M52/1 M53/1 M53/1 M52/1 X:M52/1 M65 M63 _1.5 M67 M69 M71 M73
@@ -141,7 +142,7 @@ set resistor_rows {
 }
 
 set ports {VDD VSS INP INN OUTP OUTN VCM IB GATEREF GATEREFB GATEJOIN GATEJOINB OUTREF OUTREFB OUTJOIN OUTJOINB}
-set labels {CMF SGP SGN VSB SA1 SA2 SB1 SB2 VBN}
+set labels {CMF CMD SGP SGN VSB SA1 SA2 SB1 SB2 VBN}
 
 # Inputs, sense gates and the plates that join them go on top of their channel between
 # VSS tracks, and their spines are the innermost, so no output or switching line runs beside them.
@@ -159,7 +160,7 @@ set centre_nets {VSB}
 set switching {GATEREF GATEREFB GATEJOIN GATEJOINB OUTREF OUTREFB OUTJOIN OUTJOINB}
 
 # spines of the P half on the left, of the N half on the right, so the two halves are wired alike
-set left_nets {INP FP XP GP HP OUTP DP EP SP TP FQP SA1 SA2 VDD VBP CMF VCM IB RP VCP Z1 W1
+set left_nets {INP FP XP GP HP OUTP DP EP SP TP FQP SA1 SA2 VDD VBP CMF CMD VCM IB RP VCP Z1 W1
     SGP R1GP R2GP R1OP VSB GATEREF GATEREFB OUTREF OUTREFB}
 
 # geometry (um)
