@@ -543,13 +543,19 @@ foreach net [concat $quiet_spines [lsort [dict keys $net_channels]]] {
     if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} { lappend spine_nets $net }
 }
 # Divider nets have their spines just beside the rows they join, inside the others, which
-# keeps the sense-gate wiring short. Those rows are narrower than the cell.
+# keeps the sense-gate wiring short. Those rows are narrower than the cell. A spine may
+# pass over a resistor row, which has metal only at its ends.
 set local_x0 0
 foreach net $local_nets {
     set channels [lsort -integer [dict get $net_channels $net]]
-    foreach width [lrange $row_widths [expr {[lindex $channels 0] - 1}] [expr {[lindex $channels end] - 1}]] {
-        set local_x0 [expr {max($local_x0, $width / 2.0 + 3.0)}]
+    set first [expr {[lindex $channels 0] - 1}]
+    set last [expr {[lindex $channels end] - 1}]
+    foreach {kind items} [lrange $rows [expr {2 * $first}] [expr {2 * $last + 1}]] width [lrange $row_widths $first $last] {
+        if {$kind ne "r"} { set local_x0 [expr {max($local_x0, $width / 2.0 + 3.0)}] }
     }
+}
+if {$local_x0 + [llength $local_nets] * $spine_pitch > $half_width} {
+    error "divider spines reach the spines at the cell's edge"
 }
 
 set spine_x0 [expr {$half_width + 1.0}]
