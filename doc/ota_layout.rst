@@ -6,7 +6,7 @@ device generators (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd``, ``cap_cmim``)
 and wires them. ``make layout`` runs it and writes ``build/gds/ota.gds``. Magic
 writes the rppd resistors without EXTBlock (111/0), so ``layout/extblock.py``
 adds it over each resistor afterwards. ``signoff/ota.toml`` signs the cell off
-on its own. The cell is 183.2 um wide and 259.2 um high.
+on its own. The cell is 183.2 um wide and 259.3 um high.
 
 .. image:: ota.png
 
@@ -154,31 +154,33 @@ the channel and the quiet tracks at the top, the largest couplings left are:
 ========================  ======  ======
 Coupling                  P side  N side
 ========================  ======  ======
-sense gate to output      1.378   1.379
+sense gate to output      1.421   1.422
 sense gate to R1O         0.325   0.349
 sense gate to GATEJOIN    0.549   0.554
 sense gate to GATEJOINB   0.388   0.392
 sense gate to GATEREF     0.124   0.129
-R1G to output             0.032   0.038
+R1G to output             0.033   0.039
 R1G to R1O                1.300   1.300
 R1G to VCM                0.567   0.558
 R1G to GATEREF            0.266   0.266
-R2G to output             0.032   0.035
+R2G to output             0.033   0.035
 ========================  ======  ======
 
-VSB couples 1.031 fF to GATEREF and 0.919 fF to GATEREFB, from the four
+VSB couples 1.032 fF to GATEREF and 0.919 fF to GATEREFB, from the four
 gate-side switches of each side that connect to it.
 
 About 1.1 fF of the coupling from a sense gate to its output and the 1.3 fF
 from R1G to R1O are the fringe of the capacitor's own top plate to its bottom
-plate rim, so they add about 0.9 % to CS and 1 % to CR1. R1O joins the output
-in one half, so the 0.3 fF from a sense gate to it adds to CS there.
+plate rim, so they add about 0.9 % to CS and 1 % to CR1. The other 0.3 fF
+appeared when the output-side switches moved under CR1, where their output
+tracks cross the sense-gate stubs and spine. R1O joins the output in one half,
+so the 0.3 fF from a sense gate to it adds to CS there.
 
 Complementary lines move in opposite directions, so only the difference
 between a line and its complement injects charge, at most 0.16 fF on a sense
 gate (about 0.5 mV on its 0.35 pF for a 1.2 V edge) and 0.26 fF on VSB.
 
 The wiring also loads the divider nodes to ground (totals over all nets:
-SGP 68.1, SGN 69.2, R1GP 55.6, R1GN 56.3, R2GP 48.1, R2GN 48.8 fF). About
+SGP 67.7, SGN 68.7, R1GP 55.2, R1GN 55.9, R2GP 47.8, R2GN 48.5 fF). About
 31 fF of each sense gate's load is to VSS and 21 fF to its own R1G. The
 schematic's CP and CR2 have to allow for these loads.

@@ -5,8 +5,8 @@ set devices {
     M0  n 400  2   40 {TAIL VBN VSS}
     M1  n 80   0.5 8  {FP INP TAIL}
     M2  n 80   0.5 8  {FN INN TAIL}
-    M3  p 220  1   22 {FP VBP VDD}
-    M4  p 220  1   22 {FN VBP VDD}
+    M3  p 222  1   22 {FP VBP VDD}
+    M4  p 222  1   22 {FN VBP VDD}
     M5  p 100  0.5 10 {FP CMF VDD}
     M6  p 100  0.5 10 {FN CMF VDD}
     M7  p 100  0.5 10 {OUTP HP FP}
