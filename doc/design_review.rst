@@ -9,7 +9,10 @@ the first review of the switched-capacitor CMFB (``doc/cmfb_change.rst``),
 cases 31 to 39 from the second and 40 to 47 from the third, worked on paper by
 hand calculation; their fixes are in the change's text, and its build is not
 merged yet. A review of the landed converter at commit afc7d0d, which read its
-netlists, benches and notes and ran one deck, added cases 48 to 52. Where a later case changes the fix of an earlier one (cases 25
+netlists, benches and notes and ran one deck, added cases 48 to 52, and a
+paper review of the divider as built (the last section of
+``doc/cmfb_change.rst``, with the parasitics of its drawn layout) added cases
+53 to 55, which stand against that build and wait for the next one. Where a later case changes the fix of an earlier one (cases 25
 and 29 by 33 and 37, 33 by 40), the later one stands. The third review also
 asked whether the gain boosters fit the specification's plain folded cascodes,
 which case 19 answers. Each line says how the design answers it and which
@@ -587,4 +590,42 @@ bench, row or test covers it now.
        each width.
      - ``switch_ron`` (``switch_top_rc``, ``switch_tg_rc``); the README's
        results name their run.
+   * - 53
+     - With the drawn divider's parasitics (about 68 fF on each sense gate,
+       55 and 48 fF on the gate plates of CR1 and CR2) the sense gain is
+       0.125/0.353 = 0.354 at DC, 0.381 in the join half and 0.408 in the
+       refresh half, not 0.5, so every error at the gates reaches the output
+       2.83 times. The schematic's +13.7 mV at ss becomes about +19.4 mV, and
+       the three mismatch samples -40.0 to +22.3 mV. No CP can restore it.
+     - ``ota_cm_err`` margin at ss; a claim too wide (the gate at VSB +
+       (OUT - VCM)/2)
+     - CR1 0.228 pF (CR2 plus the gate-plate parasitics), CS 0.218 pF and CP
+       0.10 pF give 0.50 at DC and in both halves, at 0.223 pF on each output
+       in the join half. Not built.
+     - ``ota_cm`` on the extracted OTA, printing (Vg - VSB)/(OUT - VCM) at
+       +-0.25 V against 0.50 +-0.02; ``ota_stab`` cannot show it, because its
+       bench path forces 0.5 at DC.
+   * - 54
+     - At ss_cold the built divider leaves 8.2 mV to the row from its nominal
+       -11.8 mV, while the mismatch samples sit -16.5 and +27.6 mV from
+       nominal. The pairs' transconductance at least doubled from the first
+       build and their offset is now about 1 mV, yet the spread did not
+       shrink, so the pairs are not its main term.
+     - misses ``ota_cm_err_mismatch``
+     - Find the term first: ``ota_cm`` at ss_cold on the same seeds with
+       mismatch in one group at a time (pairs and tails, M60 and M87, the
+       folded-cascode sources and sinks, the refresh switches, the VSB
+       replica), then raise the common-mode transconductance where it lands.
+       Not done.
+     - ``ota_cm_err_mismatch`` over 10 samples at ss_cold on the extracted
+       OTA.
+   * - 55
+     - The headroom budget and the gain at +-0.25 V per side are judged with
+       the outputs at exactly 0.30 and 0.80 V, but the output common-mode
+       error moves them: -28.3 mV puts the low side at 0.272 V, +13.7 mV at
+       ss puts the high side at 0.814 V (0.260 and 0.819 V with case 53).
+     - margin; a claim too wide
+     - Judge the gain and the saturation margins at 0.28 and 0.78 V and at
+       0.32 and 0.82 V as well. Not done.
+     - ``ota_stab`` at ss_cold and ss on the extracted OTA.
 
