@@ -1000,6 +1000,48 @@ A conversion past the bench's time limit in CI
    to 36 minutes, so adc_tt and power had no value there. The limit is now 90
    minutes. Run alone, the same point gave 299 (1 LSB) after 43 CPU minutes.
 
+One conversion read at ss_cold on the rebuilt stage
+   With the shielded OTA, the wider transfer switches and the new dummy order
+   (commit e80cd36), -0.4634 V converted to 36 at ss_cold, one LSB from the
+   ideal 37 where the stage before gave 35. We saved A1, A2, the summing
+   nodes, VCMI and the gate nodes in a copy of the ``adc`` deck (``signoff
+   sim signoff/caudal-cycle.toml adc --corner ss_cold --at vin=-0.4634``,
+   extracted OTA and array) and read them 5 ns before the end of every half
+   of the judged conversion.
+
+   =====  =========  =========  ===========  ===========
+   Bit    A1 (V)     A2 (V)     A1 CM (mV)   A2 CM (mV)
+   =====  =========  =========  ===========  ===========
+   0      0.4999     -0.4634    -29.3        -24.4
+   1      0.4994     -0.4273    -35.9        -25.2
+   2      0.4988     -0.3561    -38.0        -24.3
+   3      0.4981     -0.2146    -38.4        -23.6
+   4      0.4974     +0.0676    -38.3        -23.4
+   5      0.4967     -0.3623    -38.2        -25.8
+   6      0.4960     -0.2290    -38.4        -24.2
+   7      0.4953     +0.0365    -38.0        -23.6
+   8      0.4945     -0.4222    -37.7        -28.3
+   9      0.4938     -0.3509    -38.4        -25.6
+   =====  =========  =========  ===========  ===========
+
+   A1 and A2 are read at the start of each bit, the common modes against VCM.
+   Each residue is twice the last one less or plus the reference, within a
+   few mV, and the refreshed reference loses about 0.14 % a bit, where the
+   unshielded OTA lost 0.44 %. The summing nodes end every half-cycle within
+   0.064 mV of each other, at a common mode of 0.312 to 0.346 V, and VCMI
+   stays at 0.314 to 0.317 V. Both OTAs' output common modes sit 17 to 46 mV
+   below VCM over the whole conversion, and about 18 mV below it where the
+   differential output is near zero, which is the open ``ota_cm_err``.
+
+Cost of a conversion before and after the rebuilt stage
+   ``rusage all`` of the same point (-0.4634 V at ss_cold, extracted OTA and
+   array, one run alone on a shared machine): before the change (commit
+   ca74c38) 44,243 time points (12,242 rejected), 175,295 Newton iterations
+   and 1517 s of analysis, 1349 s of it device load; after it (commit
+   e80cd36) 44,102 time points (12,095 rejected), 175,022 iterations and
+   1671 s, 1496 s of it device load. The step count is the same, and the
+   extra time is the load of the added switch cells.
+
 Sequencer
 ---------
 
