@@ -994,6 +994,17 @@ Codes at the ends of the range 2 LSB outward
    OUTP fell from 2.282 fF to below 0.001 fF and INN to OUTN from 2.363 fF
    to below 0.001 fF, at about 8 fF more from each input to VSS.
 
+   ``refresh_gain`` now runs the converter's own ``adc_core`` from the ``adc``
+   deck's start, with only the sequencer's decision forced, in place of its
+   own copy of the loop with pulse sources for the phases. On that deck
+   (extracted OTA and array) the refresh gain of bits 0 and 1 for -0.4634 V
+   at tt was 0.99571 and 0.99572 with the unshielded OTA and the old switches
+   (commit 833ad26 on the OTA of commit ca74c38), and is 0.99895 and 0.99898
+   with the shielded OTA (commit e80cd36). At ss_cold it is 0.99914 and
+   0.99877 for -0.4634 V and 0.99907 and 0.99870 for +0.4575 V (``signoff sim
+   signoff/refresh/caudal-cycle-refresh.toml refresh_gain --corner ss_cold
+   --at vin=-0.4634 --at b=0``, and +0.4575 with b=1).
+
 A conversion past the bench's time limit in CI
    In the same run -0.2065 V at tt had not finished after 45 minutes with
    eight conversions sharing the machine, while the other tt inputs took 26
