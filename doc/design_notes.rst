@@ -999,7 +999,7 @@ Codes at the ends of the range 2 LSB outward
    own copy of the loop with pulse sources for the phases. On that deck
    (extracted OTA and array) the refresh gain of bits 0 and 1 for -0.4634 V
    at tt was 0.99571 and 0.99572 with the unshielded OTA and the old switches
-   (commit 833ad26 on the OTA of commit ca74c38), and is 0.99895 and 0.99898
+   (the same deck run on the circuit of commit ca74c38), and is 0.99895 and 0.99898
    with the shielded OTA (commit e80cd36). At ss_cold it is 0.99914 and
    0.99877 for -0.4634 V and 0.99907 and 0.99870 for +0.4575 V (``signoff sim
    signoff/refresh/caudal-cycle-refresh.toml refresh_gain --corner ss_cold
