@@ -262,7 +262,7 @@ the first three fixed-seed samples at ss_cold (nine OTAs, one per copy of
 the bench) read from -28.3 to +15.8 mV, about the spread of the first build,
 so the sense pairs' own offset is not the main term (design notes, OTA).
 
-The build was drawn too (commits 82955c3 to 98f2845 of ``layout/ota.tcl``,
+The build was drawn too (commits be3fce2 to 98f2845 of ``layout/ota.tcl``,
 183 x 259 um, DRC clean and LVS matched). On that extracted OTA
 ``ota_settle``, through the network's switches, took 123.7 and 136.1 ns at
 ss_cold against 120 ns and 115.1 ns at ss, with the output common mode at

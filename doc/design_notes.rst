@@ -165,16 +165,18 @@ Output common mode through the switched capacitive divider (attempts 4 to 8)
    PMOS stack. A row once met is worth more than a project row, so the build
    stays out until its common mode holds on the extracted OTA.
 
-   On its schematic (attempt 6, commit fe5a6b7) the whole converter gave
-   codes on the ideal ones where the present OTA leans outward: -0.4634 V
-   converted to 37 at tt and at ss_cold, and +0.4575 V to 980 at ff (``adc``
-   bench, one run each; the tt run held the clock and started as in CI, the
-   ss_cold and ff runs used a time step of at most 2 ns, because with 10 ns
-   the ss_cold run stopped with a time step too small at 2.016 us, where the
-   OTAs' outputs recover from 0 V as the bias starts). The four commits of
-   the schematic and benches (c48ea84 to 7882088, then ca1fc02 for its notes)
-   and the seven of the layout (82955c3 to 98f2845) are kept in the history
-   of main by a merge that takes none of their files.
+   On its schematic, with the wider switches and the new dummy order, the
+   whole converter gave codes on the ideal ones where the present OTA leans
+   outward: -0.4634 V converted to 37 at tt (attempt 5, commit c48ea84) and
+   at ss_cold (attempt 6, commit fe5a6b7), and +0.4575 V to 980 at ff
+   (attempt 6). These were single ``adc`` runs with the refresh drivers in
+   ``adc_core``. The ss_cold and ff runs used a time step of at most 2 ns,
+   because with 10 ns the ss_cold run stopped with a time step too small at
+   2.016 us, where the OTAs' outputs recover from 0 V as the bias starts.
+   The commits of the schematic and benches (c48ea84, fe5a6b7 and 7882088,
+   with notes in ca1fc02 and 720ce6b) and of the drawn divider (be3fce2 to
+   98f2845) are kept in the history of main by a merge that takes none of
+   their files.
 
 Extracted OTA four times slower than its schematic
    Magic extracts every finger as a device of its own, so the OTA became 268
