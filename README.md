@@ -36,11 +36,8 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of commit f9167f9 on
-a clean clone (2026-12-21), unless a line names another run. The per-corner
-block figures were read off the run of commit 01db8d1, whose block circuits
-are the same, and the run of f9167f9 gave the same worst figure for every
-block row. The OTA and the
+The figures below come from `signoff run` in the `.ci/run` of commit e80cd36 on
+a clean clone (2026-12-21), unless a line names another run. The OTA and the
 capacitor array are simulated from their extracted layouts (capacitance only,
 the OTA's fingers merged into one device each); every other cell is its
 schematic with estimated wire loads. The real-number model is not built, so
@@ -51,64 +48,73 @@ no figure comes from it.
 One conversion per input, with the sequencer in d_cosim. The bench starts
 from a supply ramp with the clock held low for 4 us, then a preparatory
 conversion in reference mode, so the judged conversion auto-zeroes from
-full-scale outputs. The codes below come from `signoff run` in the `.ci/run`
-of commit f9167f9 on a clean clone (2026-12-21).
+full-scale outputs.
 
 | Input (differential) | TM | Ideal code | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
-| -0.4634 V | 00 | 37 | 36 | 36 | 35 | 36 |
-| -0.2065 V | 00 | 300 | 300 | 299 | 299 | 299 |
+| -0.4634 V | 00 | 37 | 36 | 36 | 36 | 36 |
+| -0.2065 V | 00 | 300 | 300 | 300 | 299 | 300 |
 | +0.0034 V | 00 | 515 | 515 | 515 | 514 | 515 |
-| +0.4575 V | 00 | 980 | 981 | 981 | 980 | 981 |
-| +0.3 V on the pins | 01 (shorted) | 510 to 514 | 511 | 512 | 511 | 511 |
+| +0.4575 V | 00 | 980 | 980 | 980 | 980 | 980 |
+| +0.3 V on the pins | 01 (shorted) | 510 to 514 | 512 | 512 | 512 | 512 |
 | -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 | 1023 | 1023 |
-| Power (mW, limit 1.5) | | | 0.871 | 0.724 | 0.536 | 1.049 |
-| Opening margin of the top-plate groups (ns) | | at least 0 | 0.092 | 0.158 | 0.142 | 0.055 |
+| Power (mW, limit 1.5) | | | 0.872 | 0.725 | 0.536 | 1.049 |
+| Opening margin of the top-plate groups (ns) | | at least 0 | 0.092 | 0.169 | 0.169 | 0.055 |
 
-Every code is within the
-specification's 2 LSB, and the -0.4634 V code at ss_cold sits on that edge.
-The ends still lean outward by about 1 LSB. Two paths mixed a share of the
-residue into the refreshed reference: floating capacitors of the array that
-coupled to a summing node, and the OTA's own coupling of 2.3 fF from each
-input to the output of its side. The array now has VSS shields between its
-top plates, which moved the ends from 35 and 982 to 36 and 981 at tt. The
-OTA's share is open (`doc/design_notes.rst`, Codes at the ends of the range).
+Every code is within 1 LSB of the ideal one. The ends leaned outward by
+about 1 LSB until the OTA's inputs were shielded from its outputs (see the
+OTA layout below), which took the refreshed reference's loss from 0.44 % to
+about 0.1 % a bit. Both OTAs' output common modes still sit 17 to 46 mV
+below VCM at ss_cold (the open `ota_cm_err`).
 
 The operating point of the whole converter does not exist at ss_cold and ff,
 so the bench starts from the ramp at every corner. Its earlier stops on clock
 edges came from a breakpoint that ngspice's pulse source loses at the end of
 a rising edge, so the bench marks the middle of every clock edge with a
-source of its own. A conversion took 852 to 1014 CPU seconds in that run, against
-the 4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
+source of its own. A conversion took 1390 to 1681 CPU seconds in that run,
+against the 4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
 
 ### Blocks
 
-Every block bench takes its bias current and VCMI from the bias cell.
+Every block bench takes its bias current and VCMI from the bias cell. The OTA
+benches run the stage through the network's own switch cells (`sw_top`,
+`sw_tg`), and the transient ones through the converter's phase generator and
+drivers as well.
 
 | Row | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
-| ota_settle | 0.5 V step to 0.5 mV, extracted OTA (ns) | at most 120 | 75.2 | 90.5 | 106.5 | 61.9 |
-| ota_pm | transfer loop phase margin (deg) | at least 60 | 85.5 | 87.5 | 101.0 | 84.3 |
-| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 100.9 | 101.9 | 102.9 | 99.9 |
-| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 94.5 | 96.4 | 94.3 | 92.9 |
+| ota_settle | 0.5 V step to 0.5 mV, extracted OTA (ns) | at most 120 | 72.8 | 109.3 | 106.9 | 63.6 |
+| ota_pm | transfer loop phase margin (deg) | at least 60 | 92.5 | 98.3 | 112.3 | 89.1 |
+| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 101.3 | 103.8 | 108.3 | 100.1 |
+| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 104.0 | 106.8 | 96.1 | 101.5 |
 | ota_cm_err | output common-mode error at 0 and +-0.25 V (mV) | within +-20 | +3.0 | +3.3 | -26.1 | -1.6 |
-| | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.7 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
+| ota_cm_err_mismatch | the same over 10 samples (mV) | within +-20 | | | -59.0 to +2.9 | |
+| | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.8 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
 | pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 90.9 | 112.1 | 83.2 |
 | pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.8 | 63.0 | 62.6 | 59.9 |
 | cmp_offset | residual offset after full-scale residues, 40 samples (mV) | within +-0.5 | | -0.0625 to +0.0625 | -0.0625 to +0.0625 | |
-| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -27.2 to +31.5 | -18.5 to +27.5 | |
+| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -31.8 to +33.4 | -105.1 to +87.6 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
-| switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1.0 | 8.3 | 0.15 |
+| switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1 | 8.3 | 0.15 |
 | switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 1.3 | 2.4 | 2.7 | 0.83 |
 
-The rows ota_az_pm, ota_cm_err, stage_offset, open_order, switch_tg_rc and
-switch_top_rc are the project's own, from the design review. The comparator's
-threshold search steps 0.125 mV, so +-0.0625 mV means that every sample's
-threshold lies within half a step of zero. The bias start-up figure of 1 us is
-the time step of the 10 ms ramp case.
+The rows ota_az_pm, ota_cm_err, ota_cm_err_mismatch, stage_offset,
+open_order, switch_tg_rc and switch_top_rc are the project's own, from the
+design review. The comparator's threshold search steps 0.125 mV, so
++-0.0625 mV means that every sample's threshold lies within half a step of
+zero. The bias start-up figure of 1 us is the time step of the 10 ms ramp
+case.
+
+The C1 and C3 transfer switches are two `sw_top` cells wide and their
+switches to VCM three `sw_tg` cells wide, because a transmission gate at VCM
+is 4.1 kOhm at ss_cold and the series resistance left a 21 ns tail on the
+OTA's step there. The wider transfer switch costs stage offset at ss_cold.
+A switched-capacitor CMFB sense was built, drawn and extracted to mend the
+cold common mode (`doc/cmfb_change.rst`), but its extracted OTA misses
+`ota_settle` at ss_cold, so it is not merged.
 
 ### Sequencer
 
@@ -128,16 +134,21 @@ sequencer has 327 cells after the flow (`make -f flow/flow.mk flow`).
 The OTA is drawn by `layout/ota.tcl` and judged on its own by
 `signoff/ota.toml`. Its rows of devices are centred and mirror-symmetric, the
 input pair and each CMFB pair are common centroid in ABBA units with end
-dummies, and the cell measures 177 x 157 um (27,701 um2). `doc/ota_layout.rst`
+dummies, and the cell measures 177 x 157 um (27,825 um2). `doc/ota_layout.rst`
 describes the floorplan.
 
 ![ota](doc/ota.png)
 
+The input tracks run between VSS tracks, because the outputs of the same side
+ran beside them and coupled 2.3 fF into each input. On the extraction that
+coupling is now below 0.001 fF, at about 8 fF more from each input to VSS.
+
 DRC is clean and LVS matches. The settling row on the extracted OTA is in the
 table of blocks above, and `signoff run signoff/ota.toml` gives the same
 figures. That configuration ends in SIGNOFF OPEN, because the bench takes its
-bias from the bias cell and loads it with the preamp, which are not drawn yet. The wiring adds 1,885 fF in all, of which 66 to 70 fF
-sit on each output.
+bias from the bias cell, loads it with the preamp and switches the stage with
+`sw_top` and `sw_tg`, none of which is drawn yet. The wiring adds 1,904 fF
+in all.
 
 ### Capacitor array, extracted layout
 
@@ -195,7 +206,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). The run of commit f9167f9 took 57 minutes
+in `signoff/`, then the open items). The run of commit e80cd36 took 100 minutes (6021 s)
 on 8 cores:
 
 ```
