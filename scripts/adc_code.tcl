@@ -66,13 +66,16 @@ proc adc_code::power_mw {values} {
     return $power
 }
 
-# Top-plate groups and the bottom-plate or far-plate groups that must open after them
+# Top-plate groups and the bottom-plate or far-plate groups that must open after them;
+# the gate-side refresh switches of the common-mode sense open before the output side
 namespace eval adc_code {
     variable order {
         az {az} {scm}
         c1 {c1ts c1tc} {c1br c1ba c1bc}
         c3 {c3ts c3tc} {c3bv c3br c3bc c3ba c3bx}
         c5 {c5ts c5tc} {c5bc c5bs c5bx}
+        sense1 {sense1e} {sense1l}
+        sense2 {sense2e} {sense2l}
     }
     variable window 20e-9
 }

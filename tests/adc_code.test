@@ -66,7 +66,7 @@ test missing-file "a missing log fails" -body {
 # times given in ns, with 0.2 ns edges; the other groups stay open throughout
 proc write_gates {path openings {drop ""} {garble ""}} {
     set groups {az scm c1ts c1tc c1br c1ba c1bc c3ts c3tc c3bv c3br c3bc c3ba c3bx
-        c5ts c5tc c5bc c5bs c5bx}
+        c5ts c5tc c5bc c5bs c5bx sense1e sense1l sense2e sense2l}
     set times {0.0 100.0}
     dict for {group edges} $openings {
         foreach edge $edges {
@@ -110,18 +110,28 @@ proc write_gates {path openings {drop ""} {garble ""}} {
     return $path
 }
 
-# AZ 1.5 ns before SCM, C1 0.8 ns; the worst of C3 comes first, the worst of C5 last
+# AZ 1.5 ns before SCM, C1 0.8 ns; the worst of C3 comes first, the worst of C5 last;
+# the two refresh pairs 1.2 and 0.9 ns
 set good_order {
     az {10.0 10.4} scm {12.0 11.9}
     c1ts {30.0 30.2} c1tc {30.5 30.6} c1bc {31.4 31.5}
     c3ts {50.0 50.1} c3ba {50.2 50.3} c3bx {52.0 52.1}
     c5tc {70.0 70.0} c5bc {72.0 72.1} c5bs {70.5 70.6}
+    sense1e {80.0 80.1} sense1l {81.3 81.4}
+    sense2e {90.0 90.3} sense2l {91.2 91.2}
 }
 
 test margin-known "open margins of a known gate file" -body {
     set gates [write_gates [makeFile {} gates_good.txt] $good_order]
     lrange [adc_code::report [case adc_gates.log] $gates] 6 end
-} -result {open_margin_az_ns 1.500 open_margin_c1_ns 0.800 open_margin_c3_ns 0.100 open_margin_c5_ns 0.500 open_margin_ns 0.100}
+} -result {open_margin_az_ns 1.500 open_margin_c1_ns 0.800 open_margin_c3_ns 0.100 open_margin_c5_ns 0.500 open_margin_sense1_ns 1.200 open_margin_sense2_ns 0.900 open_margin_ns 0.100}
+
+test margin-sense-late "an output-side refresh switch that opens before its gate side gives a negative margin" -body {
+    set late [dict merge $good_order {sense2l {89.6 89.7}}]
+    set gates [write_gates [makeFile {} gates_sense.txt] $late]
+    set result [adc_code::report [case adc_gates.log] $gates]
+    list [dict get $result open_margin_sense2_ns] [dict get $result open_margin_ns]
+} -result {-0.700 -0.700}
 
 test margin-late-top "auto-zero opening after SCM gives a negative margin" -body {
     set late [dict merge $good_order {az {12.0 12.4} scm {10.0 9.9}}]
