@@ -56,7 +56,14 @@ rtr2 etr2_s etr2 50
 
 * device under test, its supply through a probe
 vprobe vdd vdd_ota 0
-xota vdd_ota 0 gp gn outp outn vcmo ib ota
+xota vdd_ota 0 gp gn outp outn vcmo ib
++ sense1e sense1eb sense2e sense2eb sense1l sense1lb sense2l sense2lb ota
+
+* OTA1's common-mode refresh: dividers refreshed in phi1 and joined in phi2, so the
+* transfer of cycle 2 falls in the joining half; the sense gates hold their DC level
+* through 1 TOhm (bench only), which sets the operating point and nothing else
+xsense vdd 0 p1e p2e p1l p2l sense1e sense1eb sense2e sense2eb sense1l sense1lb sense2l sense2lb drv_sense
+xhold xota.sgp xota.sgn xota.vsb outp outn vcmo sense_hold rpath=1e12
 
 vnext next_s 0 {vdd}
 rnext next_s next 50

@@ -50,7 +50,14 @@ rsm2 esm2_s esm2 50
 rtr2 etr2_s etr2 50
 
 * stage under test
-xota vdd 0 gp gn outp outn vcmo ib ota
+xota vdd 0 gp gn outp outn vcmo ib
++ sense1e sense1eb sense2e sense2eb sense1l sense1lb sense2l sense2lb ota
+
+* OTA1's common-mode refresh: dividers refreshed in phi1 and joined in phi2, so the
+* transfer of cycle 2 falls in the joining half; the sense gates hold their DC level
+* through 1 TOhm (bench only), which sets the operating point and nothing else
+xsense vdd 0 p1e p2e p1l p2l sense1e sense1eb sense2e sense2eb sense1l sense1lb sense2l sense2lb drv_sense
+xhold xota.sgp xota.sgn xota.vsb outp outn vcmo sense_hold rpath=1e12
 vnext next_s 0 {vdd}
 rnext next_s next 50
 xstage vdd 0 vcmo vcmr vcmi vinp vinn gp gn sp sn outp outn p1e p2e p1l p2l

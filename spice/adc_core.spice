@@ -39,14 +39,11 @@ Xd7 VDD VSS E1_7 P1E E2_7 P2E C5TS C5TSB drv
 Xd8 VDD VSS E1_8 P1E E2_8 P2E C5TC C5TCB drv
 Xd9 VDD VSS E1_9 P1E E2_9 P2E PRST PRSTB drv
 
-* Common-mode sense refresh, every half-cycle whatever the enables. OTA1
-* refreshes its dividers in phi1 and joins them in phi2, OTA2 the other way
-* round, so that no divider kicks A2 while the preamp amplifies it. Gate-side
-* plates switch on the early phases, so they open before the output side.
-Xs1e VDD VSS VDD P1E VSS P2E SENSE1E SENSE1EB drv
-Xs2e VDD VSS VSS P1E VDD P2E SENSE2E SENSE2EB drv
-Xs1l VDD VSS VDD P1L VSS P2L SENSE1L SENSE1LB drv
-Xs2l VDD VSS VSS P1L VDD P2L SENSE2L SENSE2LB drv
+* Common-mode sense refresh. OTA1 refreshes its dividers in phi1 and joins them
+* in phi2, OTA2 the other way round, so that no divider kicks A2 while the
+* preamp amplifies it. Gate-side plates switch on the early phases, so they
+* open before the output side.
+Xsense VDD VSS P1E P2E P1L P2L SENSE1E SENSE1EB SENSE2E SENSE2EB SENSE1L SENSE1LB SENSE2L SENSE2LB drv_sense
 
 * bottom-plate groups on the late phases
 Xd10 VDD VSS E1_10 P1L E2_10 P2L SCM SCMB drv_hold

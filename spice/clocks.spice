@@ -90,3 +90,13 @@ Xgb GB G VDD VSS sg13g2_inv_8
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv_az
+
+* Common-mode sense refresh of the OTAs: one group on each phase line, closed in every
+* half-cycle whatever the enables. An OTA takes the phi1 groups as refresh and the phi2
+* groups as join, or the other way round.
+.subckt drv_sense VDD VSS P1E P2E P1L P2L S1E S1EB S2E S2EB S1L S1LB S2L S2LB
+Xs1e VDD VSS VDD P1E VSS P2E S1E S1EB drv
+Xs2e VDD VSS VSS P1E VDD P2E S2E S2EB drv
+Xs1l VDD VSS VDD P1L VSS P2L S1L S1LB drv
+Xs2l VDD VSS VSS P1L VDD P2L S2L S2LB drv
+.ends drv_sense
