@@ -272,3 +272,14 @@ the extracted OTA through the step, with the parasitics of the drawn
 dividers (about 68 fF on each sense gate, 55 and 48 fF on the gate plates of
 CR1 and CR2), and must raise the common-mode transconductance against the
 mismatch spread.
+
+The converter side of the build is kept in the history in the same way
+(commit a313829). It has a ``drv_sense`` cell of four ``drv`` groups on the
+four phase lines in ``spice/clocks.spice``, the refresh pins of both OTAs in
+``adc_core`` (OTA2 crossed), the refresh groups in the opening order of
+``scripts/adc_code.tcl``, and a ``cm_startup`` deck. That deck ramps the
+supply with the clock running and RST_N released at once, and prints the
+last cycle of the hold at which either OTA's output common mode was more
+than 2 mV from its final value. On the schematic of commit c48ea84 it read
+12 cycles at tt.
+
