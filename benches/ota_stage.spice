@@ -1,5 +1,7 @@
 * OTA1 stage of the loop for the OTA benches: switch cells, capacitors and loads as in the network
 
+.include next_stage.spice
+
 * Transfer phase: C2 closes the loop from the output to the summing node, C1's top plate joins the
 * summing node and its bottom plate sits on VCM, CO runs from the summing node to the gate node a
 * (the OTA input pin is g). The summing-node (scm) and auto-zero (az) gates are ports, and the
@@ -38,7 +40,7 @@ xtrn bn vcmr vdd 0 vdd 0 sw_tg
 xtrn2 bn vcmr vdd 0 vdd 0 sw_tg
 xtrn3 bn vcmr vdd 0 vdd 0 sw_tg
 
-xload vdd vcmi vcmo outp outn a2_load
+xload vdd 0 vcmi vcmo outp outn vdd next_stage
 xwsp sp 0 cparasitic c=15f
 xwsn sn 0 cparasitic c=15f
 xwap ap 0 cparasitic c=5f
@@ -50,21 +52,3 @@ xwtn tn 0 cparasitic c=5f
 xwbp bp 0 cparasitic c=10f
 xwbn bn 0 cparasitic c=10f
 .ends stage
-
-* OTA2 output load per side: next C1 sampling onto VCMI, C5 bottom plate, CO3 into the preamp gate
-.subckt a2_load vdd vcmi vcmo outp outn
-xl1p outp t1p cap_cmim w=18.2u l=18.2u m=4
-xl5p outp t5p cap_cmim w=18.2u l=18.2u m=2
-xl3p outp pgp cap_cmim w=18.2u l=18.2u m=2
-xt1p t1p vcmi vdd 0 0 sw_top
-xt5p t5p vcmi vdd 0 0 sw_top
-xpgp pgp vcmo vdd 0 0 sw_top
-xwpg pgp 0 cparasitic c=50f
-xl1n outn t1n cap_cmim w=18.2u l=18.2u m=4
-xl5n outn t5n cap_cmim w=18.2u l=18.2u m=2
-xl3n outn pgn cap_cmim w=18.2u l=18.2u m=2
-xt1n t1n vcmi vdd 0 0 sw_top
-xt5n t5n vcmi vdd 0 0 sw_top
-xpgn pgn vcmo vdd 0 0 sw_top
-xwng pgn 0 cparasitic c=50f
-.ends a2_load

@@ -1,5 +1,7 @@
 * First stage around the OTA for the block benches: network switches, drivers and the next stage
 
+.include next_stage.spice
+
 * The OTA stays in the bench, so its pins can follow the cell. S and G are the summing
 * node and the OTA gate of each side. Enables: auto-zero with SCM, C2 reset, C1 sampling
 * (top to VCMI, bottom to VIN), transfer (top to S, bottom to VCM), phi2 only.
@@ -49,21 +51,11 @@ XBCN BN VCMR BC BCB VDD VSS sw_tg
 XBCN2 BN VCMR BC BCB VDD VSS sw_tg
 XBCN3 BN VCMR BC BCB VDD VSS sw_tg
 
-* next stage on each output: its C1 sampling, C5 bottom plate, CO3 into the preamp gate
-XL1P OUTP T1P cap_cmim w=18.2u l=18.2u m=4
-XL5P OUTP T5P cap_cmim w=18.2u l=18.2u m=2
-XL3P OUTP PGP cap_cmim w=18.2u l=18.2u m=2
-XT1P T1P VCMI NEXT VSS VSS sw_top
-XT5P T5P VCMI NEXT VSS VSS sw_top
-XPGP PGP NEXT VCMO VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1
-XL1N OUTN T1N cap_cmim w=18.2u l=18.2u m=4
-XL5N OUTN T5N cap_cmim w=18.2u l=18.2u m=2
-XL3N OUTN PGN cap_cmim w=18.2u l=18.2u m=2
-XT1N T1N VCMI NEXT VSS VSS sw_top
-XT5N T5N VCMI NEXT VSS VSS sw_top
-XPGN PGN NEXT VCMO VSS sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+* next stage on each output
+XNEXT VDD VSS VCMI VCMO OUTP OUTN NEXT next_stage
 
-* wiring, as in the network
+* wiring as in the network, but 50 fF on each output (the network has 30 fF) for the wire
+* to the next stage
 XWSP SP VSS cparasitic c=15f
 XWSN SN VSS cparasitic c=15f
 XWGP GP VSS cparasitic c=5f
@@ -74,6 +66,4 @@ XWTP TP VSS cparasitic c=5f
 XWTN TN VSS cparasitic c=5f
 XWBP BP VSS cparasitic c=10f
 XWBN BN VSS cparasitic c=10f
-XWPGP PGP VSS cparasitic c=50f
-XWPGN PGN VSS cparasitic c=50f
 .ends stage_loop

@@ -1055,6 +1055,79 @@ Cost of a conversion before and after the rebuilt stage
    1671 s, 1496 s of it device load. The step count is the same, and the
    extra time is the load of the added switch cells.
 
+A conversion too slow for a 75-minute CI run
+   The CI run of commit e80cd36 took 100 minutes on 8 cores, and the 24
+   conversions of the ``adc`` bench (four inputs and both test modes at four
+   corners) were about 600 of its 800 CPU minutes. Device load is 89 % of a
+   run, so only fewer Newton iterations help. Each attempt below ran the
+   ``adc`` deck of that commit (extracted OTA and array, +0.0034 V) by hand
+   to 12 periods after the reset release, with ``rusage all``, and compared
+   A1 and A2 with the run at reltol 1e-4 2 ns before every clock edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from reltol 1e-4, 10 ns largest step
+        - Newton iterations (tt / ss_cold / ff)
+        - Outcome
+      * - none
+        - 32,561 / 33,745 / 33,575
+        - the reference
+      * - reltol 3e-4
+        - ss_cold and ff only: stop / 23,019
+        - stopped in the supply ramp at ss_cold (44 ns)
+      * - trtol 20
+        - ss_cold and ff only: stop / 23,960
+        - stopped in the ramp at ss_cold
+      * - chgtol 1e-13 or 1e-12
+        - 18,113 / stop / stop
+        - stopped in the ramp at ss_cold and ff
+      * - abstol 1e-10 with chgtol 1e-15
+        - slower than the reference
+        - stopped by hand
+      * - ``option reltol`` between ``stop`` and ``resume`` at 3.9 us
+        - the reference's counts
+        - does not reach the running analysis
+      * - breakpoints every 1 ns to 300 ns, reltol 3e-4
+        - 24,914 / 25,557 / stop (run with ``itl4=40``)
+        - ff stopped at 0.86 us, where the OTAs' boosters start
+      * - the same breakpoints, reltol 5e-4 or 1e-3
+        - at 5e-4: 21,389 (with ``itl4=40``) / 22,195 / stop
+        - at 5e-4 ff stopped at 0.86 us; at 1e-3 all three stopped, at
+          0.96, 2.03 and 0.86 us, and ``itl4=40`` left those stops at the
+          same instants
+      * - breakpoints every 2 ns to 2.6 us, reltol 1e-3
+        - passed 20 periods at the four corners
+        - the start costs 6580 time points in place of 674
+      * - reltol 1e-3, 5 ns largest step
+        - 15,714 / stop / stop
+        - stopped in the ramp at ss_cold and ff (36 to 55 ns)
+      * - reltol 1e-3, 3 ns largest step
+        - 17,479 / 18,907 / 18,209
+        - passed; A1 and A2 within 4, 11 and 5 uV of the reference
+
+   The stops at 0.86 us (ff), 0.96 us (tt) and 2.03 us (ss_cold) come where
+   the bias current reaches the boosters and their nodes jump by 0.25 V in
+   50 ns: a 10 ns step across that jump fails. Between clock edges the
+   settled steps grow to the largest allowed, so a 3 ns limit adds points
+   there but about halves those on the edges.
+
+   The last setting (reltol 1e-3, 3 ns, a breakpoint every nanosecond
+   through the first 300 ns from a source that drives nothing else) then ran
+   whole conversions through ``signoff sim`` at the four corners. The first
+   to finish, -0.2065 V at tt, stopped at 14.7 us on a clock edge with a time
+   step too small at node SU3 of the bias start-up, a node between two 10 um
+   long PMOS that carries almost no current. It had taken 42,427 Newton
+   iterations to that point, about a quarter of what a whole conversion takes
+   at reltol 1e-4. -0.3377 V at ss_cold, an input that no row names, stopped
+   in the ramp at 57 ns in spite of the breakpoints. So reltol 1e-3 is not
+   safe in a bench that gates CI. The other runs were stopped there, and the
+   ``adc`` deck stays at reltol 1e-4 with 10 ns steps, proven in every CI run
+   since commit f9167f9. The stops of every looser setting lie in the ramp,
+   at the start of the boosters and on clock edges at high-impedance nodes,
+   so a cheaper conversion needs a start that does not ask Newton to follow
+   the whole core from 0 V, or fewer transistors switching on each edge.
+
 Sequencer
 ---------
 
