@@ -18,9 +18,13 @@
 * the first DONE closes the bench's preparatory conversion
 .csparam done_edge=2
 
-* The XSPICE bridges would cut trtol to 1, so it is set back to the default 7.
+* The XSPICE bridges would cut trtol to 1 (xtrtol sets it for the whole deck).
 * Trapezoidal integration needs about a quarter fewer time points than gear.
-.option reltol=1e-4 xtrtol=7 method=trap klu
+* Trtol 40 lets the truncation error of a step grow about 6 times over the
+* default 7 while Newton keeps reltol 1e-4: the clocked part of a run takes
+* about half the time points, and the settled A1 and A2 move by at most 17 uV.
+* Reltol 1e-3 stopped whole conversions on a clock edge and in the ramp.
+.option reltol=1e-4 xtrtol=40 method=trap klu
 
 * decision from the comparator
 Ain [p1e p2e rst_n tm1 tm0 q] [p1d p2d rstd tm1d tm0d qd] tologic

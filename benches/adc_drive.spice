@@ -40,6 +40,18 @@ Rtm0 tm0_src tm0 50
 Vmark mark 0 pulse(0 1 {tclock + 0.25*period + 0.5n} 0.5n 1n 10n {0.5*period})
 Rmark mark 0 1k
 
+* Step guards for the start, from sources that drive nothing else. A breakpoint
+* every nanosecond through the 100 ns supply ramp and 200 ns after it (150
+* pulses), and from 300 ns a 24 MHz sine into 1 pF that decays by e in 0.29 us:
+* its truncation error keeps the step at 4 to 6 ns until about 2 us, across the
+* start of the OTAs' boosters (0.86 us at ff), and the 10 ns step is back well
+* before the clock starts at 4 us. At trtol 40 the step across that start
+* failed without the sine, and also with a breakpoint every 3 ns in its place.
+Vramp ramp 0 pulse(0 1 0 1n 1n 0 2n 150)
+Rramp ramp 0 1k
+Vguard guard 0 sin(0 1 24meg 300n 3.5e6)
+Cguard guard 0 1p
+
 Xcore vdd 0 vinp vinn vrefp vrefn vcm clk p1e p2e q qb
 + e1_0 e1_1 e1_2 e1_3 e1_4 e1_5 e1_6 e1_7 e1_8 e1_9 e1_10 e1_11
 + e1_12 e1_13 e1_14 e1_15 e1_16 e1_17 e1_18 e1_19 e1_20 e1_21 e1_22 e1_23
