@@ -40,16 +40,18 @@ Rtm0 tm0_src tm0 50
 Vmark mark 0 pulse(0 1 {tclock + 0.25*period + 0.5n} 0.5n 1n 10n {0.5*period})
 Rmark mark 0 1k
 
-* Step guards for the start, from sources that drive nothing else. A breakpoint
-* every nanosecond through the 100 ns supply ramp and 200 ns after it (150
-* pulses), and from 300 ns a 24 MHz sine into 1 pF that decays by e in 0.29 us:
-* its truncation error keeps the step at 4 to 6 ns until about 2 us, across the
-* start of the OTAs' boosters (0.86 us at ff), and the 10 ns step is back well
-* before the clock starts at 4 us. At trtol 40 the step across that start
-* failed without the sine, and also with a breakpoint every 3 ns in its place.
-Vramp ramp 0 pulse(0 1 0 1n 1n 0 2n 150)
-Rramp ramp 0 1k
-Vguard guard 0 sin(0 1 24meg 300n 3.5e6)
+* Step guards for the start: decaying sines into capacitors of their own, which
+* drive nothing else. Their truncation error keeps the time step short while
+* they ring, and they add no breakpoints. The first (100 MHz, decaying by e in
+* 100 ns) covers the 100 ns supply ramp; the second (48 MHz from 300 ns, by e
+* in 0.4 us) covers the start of the OTAs' boosters (0.86 us at ff), and its
+* amplitude is down to 1e-4 when the clock starts at 4 us. At trtol 40 the
+* start stopped at ss, ss_cold and ff with a pulse of breakpoints every
+* nanosecond through the ramp and a 24 MHz second guard, and at ff and tt with
+* the first guard and a 24 MHz second one.
+Vramp ramp 0 sin(0 1 100meg 0 1e7)
+Cramp ramp 0 1p
+Vguard guard 0 sin(0 1 48meg 300n 2.5e6)
 Cguard guard 0 1p
 
 Xcore vdd 0 vinp vinn vrefp vrefn vcm clk p1e p2e q qb
