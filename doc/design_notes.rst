@@ -178,6 +178,20 @@ Output common mode through the switched capacitive divider (attempts 4 to 8)
    98f2845) are kept in the history of main by a merge that takes none of
    their files.
 
+Two copies of the next-stage load
+   ``benches/ota_stage.spice`` (``ota_stab``, switches held) and
+   ``benches/stage_loop.spice`` (``ota_settle`` and ``stage_offset``, driven)
+   each carried the next stage on the OTA outputs, and the copies differed:
+   CO3 reached VCMO through a 2 um ``sw_top`` in one and through a 20 um
+   NMOS, the width of the comparator's input switch, in the other. Both now
+   take ``benches/next_stage.spice``, ``stage_loop`` with the sampling switches
+   timed and ``ota_stage`` with them held closed. In the CI run of commit
+   a05edca ``ota_pm`` fell to 89.7, 92.8, 110.1 and 87.7 degrees at tt, ss,
+   ss_cold and ff (from 92.5, 98.3, 112.3 and 89.1), ``ota_az_pm`` to 91.6
+   degrees at ss_cold (from 96.1), and the 10 samples of
+   ``ota_cm_err_mismatch`` read -52.8 to +2.9 mV (from -59.0 to +2.9 mV);
+   ``ota_settle`` and ``stage_offset`` gave the same figures as before.
+
 Extracted OTA four times slower than its schematic
    Magic extracts every finger as a device of its own, so the OTA became 268
    devices instead of 60 and ``ota_settle`` took 6 CPU minutes at ss_cold.
@@ -1046,6 +1060,31 @@ One conversion read at ss_cold on the rebuilt stage
    below VCM over the whole conversion, and about 18 mV below it where the
    differential output is near zero, which is the open ``ota_cm_err``.
 
+Inputs that no row names, read at every corner
+   With the deck of commit a05edca (trtol 40, extracted OTA and array) one
+   input that no row names was converted at each corner, by hand from the CI
+   run's deck with A1, A2, the summing nodes, VCMI and VCM saved, and read
+   5 ns before the end of every half-cycle of the judged conversion.
+
+   =========  =========  =====  ====  ===============  ===============  ===========  ===========  =========
+   Corner     Input (V)  Ideal  Code  A1 CM (mV)       A2 CM (mV)       S1, S2 (mV)  VCMI (V)     Ref. loss
+   =========  =========  =====  ====  ===============  ===============  ===========  ===========  =========
+   tt         +0.4985    1022   1022  -0.0 to +3.1     -0.3 to +2.9     0.080        0.316-0.318  0.105 %
+   ss         -0.3377    166    165   +0.5 to +3.4     +0.1 to +3.1     0.194        0.304-0.306  0.201 %
+   ss_cold    -0.0917    418    417   -40.5 to -15.2   -46.1 to -16.8   0.065        0.314-0.318  0.137 %
+   ff         +0.2718    790    790   -3.6 to -0.2     -3.6 to -0.1     0.049        0.299        0.079 %
+   =========  =========  =====  ====  ===============  ===============  ===========  ===========  =========
+
+   The common modes are against VCM, S1 and S2 give the largest difference
+   between the two summing nodes of each stage at the end of a half-cycle,
+   and the reference loss is that of the refreshed reference on A1 a bit,
+   from the first bit to the last. No run stopped. +0.4985 V, which gave 1023
+   at every corner before the OTA's inputs were shielded, now converts
+   exactly at tt. At tt each residue on A2 is twice the one on A1 of the
+   half-cycle before, and the output common modes sit within 4 mV of VCM at
+   tt, ss and ff; at ss_cold they sit 15 to 46 mV below it, the open
+   ``ota_cm_err``.
+
 Cost of a conversion before and after the rebuilt stage
    ``rusage all`` of the same point (-0.4634 V at ss_cold, extracted OTA and
    array, one run alone on a shared machine): before the change (commit
@@ -1058,7 +1097,7 @@ Cost of a conversion before and after the rebuilt stage
 A conversion too slow for a 75-minute CI run
    The CI run of commit e80cd36 took 100 minutes on 8 cores, and the 24
    conversions of the ``adc`` bench (four inputs and both test modes at four
-   corners) were about 600 of its 800 CPU minutes. Device load is 89 % of a
+   corners) took about 600 CPU minutes of it. Device load is 89 % of a
    run, so only fewer Newton iterations help. Each attempt below ran the
    ``adc`` deck of that commit (extracted OTA and array, +0.0034 V) by hand
    to 12 periods after the reset release, with ``rusage all``, and compared
@@ -1080,8 +1119,9 @@ A conversion too slow for a 75-minute CI run
         - ss_cold and ff only: stop / 23,960
         - stopped in the ramp at ss_cold
       * - chgtol 1e-13 or 1e-12
-        - 18,113 / stop / stop
-        - stopped in the ramp at ss_cold and ff
+        - at 1e-13: 18,113 / stop / stop
+        - at 1e-13 ss_cold stopped in the ramp and ff at 0.86 us; at 1e-12
+          all three stopped (ss_cold and ff in the ramp, tt at 0.96 us)
       * - abstol 1e-10 with chgtol 1e-15
         - slower than the reference
         - stopped by hand
@@ -1105,6 +1145,19 @@ A conversion too slow for a 75-minute CI run
       * - reltol 1e-3, 3 ns largest step
         - 17,479 / 18,907 / 18,209
         - passed; A1 and A2 within 4, 11 and 5 uV of the reference
+      * - breakpoints every 1 ns to 300 ns, trtol 20 or 40
+        - at 40: 20,985 / 21,811 / stop (ss 20,353)
+        - ff stopped at 0.86 us at both; tt, ss and ss_cold passed
+      * - the same at trtol 40, and a breakpoint every 3 ns from 300 ns to
+          2.6 us
+        - 21,007 / 21,859 / stop
+        - ff stopped at 0.87 us
+      * - the same at trtol 40, with a 24 MHz sine into 1 pF that decays by e
+          in 0.29 us in place of the 3 ns breakpoints
+        - 21,806 / 22,367 / 22,718 (ss 21,028)
+        - passed; A1 and A2 within 2, 17 and 4 uV of the reference; the
+          clocked part took 2889 time points at tt against 5532, the start
+          1911 against 674
 
    The stops at 0.86 us (ff), 0.96 us (tt) and 2.03 us (ss_cold) come where
    the bias current reaches the boosters and their nodes jump by 0.25 V in
@@ -1112,21 +1165,64 @@ A conversion too slow for a 75-minute CI run
    settled steps grow to the largest allowed, so a 3 ns limit adds points
    there but about halves those on the edges.
 
-   The last setting (reltol 1e-3, 3 ns, a breakpoint every nanosecond
-   through the first 300 ns from a source that drives nothing else) then ran
-   whole conversions through ``signoff sim`` at the four corners. The first
-   to finish, -0.2065 V at tt, stopped at 14.7 us on a clock edge with a time
-   step too small at node SU3 of the bias start-up, a node between two 10 um
-   long PMOS that carries almost no current. It had taken 42,427 Newton
-   iterations to that point, about a quarter of what a whole conversion takes
-   at reltol 1e-4. -0.3377 V at ss_cold, an input that no row names, stopped
-   in the ramp at 57 ns in spite of the breakpoints. So reltol 1e-3 is not
-   safe in a bench that gates CI. The other runs were stopped there, and the
-   ``adc`` deck stays at reltol 1e-4 with 10 ns steps, proven in every CI run
-   since commit f9167f9. The stops of every looser setting lie in the ramp,
-   at the start of the boosters and on clock edges at high-impedance nodes,
-   so a cheaper conversion needs a start that does not ask Newton to follow
-   the whole core from 0 V, or fewer transistors switching on each edge.
+   The setting with reltol 1e-3 and a 3 ns step then ran whole conversions
+   through ``signoff sim`` at the four corners. The first to finish, -0.2065 V
+   at tt, stopped at 14.7 us on a clock edge with a time step too small at
+   node SU3 of the bias start-up, a node between two 10 um long PMOS that
+   carries almost no current; it had taken 42,427 Newton iterations to that
+   point. -0.3377 V at ss_cold, an input that no row names, stopped in the
+   ramp at 57 ns in spite of the breakpoints. Newton at reltol 1e-3 is not
+   safe in a bench that gates CI, so the other runs were stopped there.
+
+   Trtol loosens only the truncation error, while Newton keeps reltol 1e-4.
+   At trtol 40 only the start of the boosters at ff still failed in the
+   short runs, and a step guard with no breakpoints carried it there: a
+   decaying sine into a capacitor of its own keeps the step at 4 to 6 ns until
+   about 2 us. Breakpoints every 3 ns in its place failed at the same
+   instant.
+
+   In CI (commit f79f321: trtol 40, a pulse of breakpoints every nanosecond
+   through the ramp, the 24 MHz guard) the first conversions stopped at once:
+   the four at ff at 0.86 us, the four at ss_cold in the ramp at 48 ns and
+   one at ss at 43 ns. The start alone (to 3.9 us) was then run on the 24
+   decks of that CI run, one per corner, input and test mode:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ramp guard / boosters' guard
+        - Starts passed
+        - Time points to 3.9 us, mean of the starts that passed
+      * - a list of 300 breakpoints, 1 ns apart / 24 MHz from 300 ns,
+          decaying by e in 0.29 us
+        - 23 of 24 (ff, reference mode, stopped at 0.86 us)
+        - 2025
+      * - 100 MHz sine decaying by e in 100 ns / the same 24 MHz
+        - 17 of 24 (six at ff, one at tt, 0.86 to 0.96 us)
+        - 1278 (about 920 in the starts that stopped)
+      * - the list of breakpoints / 48 MHz from 300 ns, by e in 0.4 us
+        - 24 of 24
+        - 3024
+      * - the 100 MHz sine / the 48 MHz sine
+        - 24 of 24
+        - 1992
+      * - the 100 MHz sine / 36 MHz, by e in 0.4 us
+        - 24 of 24
+        -
+      * - the 100 MHz sine / 48 MHz, by e in 0.5 us
+        - 24 of 24
+        -
+
+   The ``adc`` deck now runs at reltol 1e-4 and trtol 40 with the two sines
+   (fourth row) in ``benches/adc_drive.spice``; a second guard of 36 to 48 MHz
+   passes every start, and 24 MHz does not. ``adc_ramp`` and ``refresh_gain``
+   keep trtol 7.
+
+   In the CI run of commit a05edca all 24 conversions ran to the end and gave
+   the same codes as the CI run of commit e80cd36 at trtol 7. A conversion
+   took 837 to 992 CPU seconds, 93,500 to 100,900 Newton iterations and
+   21,300 to 24,100 time points, and the whole CI run 72 minutes (4314 s) on
+   8 cores, 539 CPU minutes, where it took 100 minutes before.
 
 Sequencer
 ---------
@@ -1232,3 +1328,67 @@ to 51.9 dB with the outputs at +-0.25 V per side. Its cause was not analysed
 yet; the output stack's headroom at 105 C and 1.08 V, with the common mode
 23 mV high, is the first place to look. Both stand in ``signoff/pending`` under
 ``crossings_ota``.
+
+The same target was repeated on the rebuilt benches (commit a05edca: the OTA
+benches on the network's switch cells and drivers, with the shared next-stage
+load; the OTA extracted and shielded), each bench of one crossing after the
+other and the four crossings side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``bias_start``, bias current (uA) and VCMI (V)
+     - 7.14, 0.315
+     - 13.1, 0.262
+     - 9.18, 0.250
+     - 10.9, 0.355
+   * - ``switch_ron``, bottom-plate gate Ron times 2 pF (ns)
+     - 8.28
+     - 0.26
+     - 8.28
+     - 0.13
+   * - ``ota_stab``, worst transfer, auto-zero and CM margin (deg)
+     - 110.1, 91.6, 102.9
+     - 88.6, 102.5, 100.3
+     - 105.5, 79.9, 101.6
+     - 89.1, 102.1, 101.2
+   * - ``ota_stab``, OTA DC gain at mid swing and at +-0.25 V (dB)
+     - 79.6, 78.0
+     - 70.8, 51.4
+     - 78.7, 77.1
+     - 75.3, 73.4
+   * - ``ota_stab``, worst output common-mode error (mV)
+     - -26.1
+     - +23.7
+     - -29.0
+     - +34.8
+   * - ``ota_settle`` (ns)
+     - 106.9
+     - 66.6
+     - 80.6
+     - 79.3
+   * - ``stage_offset``, no mismatch (uV)
+     - 1.0
+     - 0.6
+     - 1.4
+     - 0.7
+   * - ``pre_stab``, auto-zero and worst CM margin (deg)
+     - 112.1, 62.6
+     - 85.9, 62.2
+     - 103.5, 60.6
+     - 85.3, 61.2
+   * - ``cmp_offset``, no mismatch, both signs (mV)
+     - -0.06
+     - -0.06
+     - -0.06
+     - -0.06
+
+The real switches slow ``ota_settle`` at ff_hot_low and ff_wcs by 11 to 14 ns
+and leave it within 120 ns at every crossing. The two OTA faults stand as
+before: the common-mode error at all four, and 51.4 dB at +-0.25 V per side
+at ff_hot_low.

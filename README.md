@@ -36,8 +36,8 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of commit e80cd36 on
-a clean clone (2026-12-21), unless a line names another run. The OTA and the
+The figures below come from `signoff run` in the `.ci/run` of commit a05edca on
+a clean clone (2026-12-22), unless a line names another run. The OTA and the
 capacitor array are simulated from their extracted layouts (capacitance only,
 the OTA's fingers merged into one device each); every other cell is its
 schematic with estimated wire loads. The real-number model is not built, so
@@ -59,9 +59,12 @@ full-scale outputs.
 | +0.3 V on the pins | 01 (shorted) | 510 to 514 | 512 | 512 | 512 | 512 |
 | -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 | 1023 | 1023 |
 | Power (mW, limit 1.5) | | | 0.872 | 0.725 | 0.536 | 1.049 |
-| Opening margin of the top-plate groups (ns) | | at least 0 | 0.092 | 0.169 | 0.169 | 0.055 |
+| Opening margin of the top-plate groups (ns) | | at least 0 | 0.096 | 0.182 | 0.180 | 0.061 |
 
-Every code is within 1 LSB of the ideal one. The ends leaned outward by
+Every code is within 1 LSB of the ideal one, and so is one input that no row
+names at each corner, converted by hand with the same deck (+0.4985 V at tt
+gave 1022, -0.3377 V at ss 165, -0.0917 V at ss_cold 417, +0.2718 V at ff
+790; design notes, Inputs that no row names). The ends leaned outward by
 about 1 LSB until the OTA's inputs were shielded from its outputs (see the
 OTA layout below), which took the refreshed reference's loss from 0.44 % to
 about 0.1 % a bit. Both OTAs' output common modes still sit 17 to 46 mV
@@ -71,8 +74,13 @@ The operating point of the whole converter does not exist at ss_cold and ff,
 so the bench starts from the ramp at every corner. Its earlier stops on clock
 edges came from a breakpoint that ngspice's pulse source loses at the end of
 a rising edge, so the bench marks the middle of every clock edge with a
-source of its own. A conversion took 1390 to 1681 CPU seconds in that run,
-against the 4-minute budget of the plan (`signoff/pending`, adc_cpu_time).
+source of its own. The deck keeps Newton at reltol 1e-4 but lets the
+truncation error grow with trtol 40, and two decaying sines into capacitors of
+their own keep the step short through the supply ramp and the start of the
+OTAs' boosters. A conversion took 837 to 992 CPU seconds in that run (93,500
+to 100,900 Newton iterations, where trtol 7 took about 175,000), against the
+4-minute budget of the plan (`signoff/pending`, adc_cpu_time). Every code is
+the same as at trtol 7 in the CI run of commit e80cd36.
 
 Power is the supply power of the analog core averaged over one conversion. The
 sequencer is simulated as logic, so its power is not in the figure.
@@ -82,16 +90,19 @@ sequencer is simulated as logic, so its power is not in the figure.
 Every block bench takes its bias current and VCMI from the bias cell. The OTA
 benches run the stage through the network's own switch cells (`sw_top`,
 `sw_tg`), and the transient ones through the converter's phase generator and
-drivers as well.
+drivers as well. All three take the next stage's load from one subcircuit
+(`benches/next_stage.spice`); with it `ota_stab` sees the comparator's 20 um
+input switch in series with CO3 in place of a 2 um one, which lowered its
+phase margins by up to 5.5 degrees against the run of commit e80cd36.
 
 | Row | Figure | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|---|
 | ota_settle | 0.5 V step to 0.5 mV, extracted OTA (ns) | at most 120 | 72.8 | 109.3 | 106.9 | 63.6 |
-| ota_pm | transfer loop phase margin (deg) | at least 60 | 92.5 | 98.3 | 112.3 | 89.1 |
-| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 101.3 | 103.8 | 108.3 | 100.1 |
-| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 104.0 | 106.8 | 96.1 | 101.5 |
+| ota_pm | transfer loop phase margin (deg) | at least 60 | 89.7 | 92.8 | 110.1 | 87.7 |
+| ota_cm_pm | CMFB phase margin at 0 and +-0.25 V (deg) | at least 45 | 101.0 | 102.0 | 102.9 | 99.9 |
+| ota_az_pm | auto-zero loop phase margin (deg) | at least 45 | 102.7 | 102.8 | 91.6 | 101.0 |
 | ota_cm_err | output common-mode error at 0 and +-0.25 V (mV) | within +-20 | +3.0 | +3.3 | -26.1 | -1.6 |
-| ota_cm_err_mismatch | the same over 10 samples (mV) | within +-20 | | | -59.0 to +2.9 | |
+| ota_cm_err_mismatch | the same over 10 samples (mV) | within +-20 | | | -52.8 to +2.9 | |
 | | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.8 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
 | pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 90.9 | 112.1 | 83.2 |
 | pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.8 | 63.0 | 62.6 | 59.9 |
@@ -206,7 +217,7 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). The run of commit e80cd36 took 100 minutes (6021 s)
+in `signoff/`, then the open items). The run of commit a05edca took 72 minutes (4314 s)
 on 8 cores:
 
 ```
