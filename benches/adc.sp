@@ -22,8 +22,9 @@
 * Trapezoidal integration needs about a quarter fewer time points than gear.
 * Trtol 40 lets the truncation error of a step grow about 6 times over the
 * default 7 while Newton keeps reltol 1e-4: the clocked part of a run takes
-* about half the time points, and the settled A1 and A2 move by at most 17 uV.
-* Reltol 1e-3 stopped whole conversions on a clock edge and in the ramp.
+* about half the time points. In short runs at tt, ss_cold and ff the settled A1
+* and A2 moved by at most 17 uV, and no code of the CI run moved. Reltol 1e-3
+* stopped whole conversions on a clock edge and in the ramp.
 .option reltol=1e-4 xtrtol=40 method=trap klu
 
 * decision from the comparator

@@ -54,8 +54,7 @@ XBCN3 BN VCMR BC BCB VDD VSS sw_tg
 * next stage on each output
 XNEXT VDD VSS VCMI VCMO OUTP OUTN NEXT next_stage
 
-* wiring as in the network, but 50 fF on each output (the network has 30 fF) for the wire
-* to the next stage
+* wiring as in the network, but 50 fF on each output where the network has 30 fF
 XWSP SP VSS cparasitic c=15f
 XWSN SN VSS cparasitic c=15f
 XWGP GP VSS cparasitic c=5f
