@@ -45,7 +45,11 @@ Rmark mark 0 1k
 * they ring, and they add no breakpoints. The first (100 MHz, decaying by e in
 * 100 ns) covers the 100 ns supply ramp; the second (48 MHz from 300 ns, by e
 * in 0.4 us) covers the start of the OTAs' boosters (0.86 us at ff), and its
-* amplitude is down to 1e-4 when the clock starts at 4 us. At trtol 40 the
+* amplitude is down to 1e-4 when the clock starts at 4 us in the adc and
+* refresh_gain decks; in adc_ramp, whose clock starts at 1.5 us, it still rings
+* at 0.05 and shortens the steps of the first cycles. They are needed only at
+* the adc deck's trtol 40; the two other decks, at trtol 7, have not been run
+* with them. At trtol 40 the
 * start stopped at ss, ss_cold and ff with a pulse of breakpoints every
 * nanosecond through the ramp and a 24 MHz second guard, and at ff and tt with
 * the first guard and a 24 MHz second one.
