@@ -117,6 +117,14 @@ mismatch: all
 	signoff sim signoff/mismatch/caudal-cycle-mismatch.toml adc --corner ss --samples 5 -j 4 \
 	  --out build/mismatch > build/mismatch.txt 2>&1; status=$$?; cat build/mismatch.txt; exit $$status
 
+# the whole converter at fast transistors and 105 C at both supply ends: the four DC inputs, the
+# test modes and the centres of codes 10 and 1013 (outside CI)
+.PHONY: hot
+hot: all
+	@mkdir -p build
+	signoff sim signoff/hot/caudal-cycle-hot.toml adc --corner ff_hot,ff_hot_low -j 8 \
+	  --out build/hot > build/hot.txt 2>&1; status=$$?; grep -E "^row" build/hot.txt; exit $$status
+
 # DC inputs over the range, both sides of mid-scale and of the quarter-scale transitions, and
 # both test modes, on the adc bench of CI at tt and ss_cold (outside CI)
 SWEEP_CORNERS := tt,ss_cold

@@ -3,12 +3,15 @@
 .include ../spice/comparator.spice
 .include bias_feed.spice
 
-* One auto-zero cycle, then 9 test steps of 0.125 mV from -0.5 mV to +0.5 mV at the input. Every test
-* step follows a full-scale residue of one sign (sgn), as a decision in the converter follows large
-* residues, and the deck runs once for each sign. A step is a full t1 (reset, amplify) followed by a
-* latch cycle, and Q is read at the end of the latch cycle.
-.param nstep=9 vstep=0.125m vlow=-0.5m sgn=1 vfs=0.25
+* Nine test steps of 0.125 mV from -0.5 mV to +0.5 mV at the input, each in five cycles of its own:
+* auto-zero, a full-scale residue of one sign (polarity) in t1 with its latch cycle, then the test
+* step in t1 with its latch cycle. Q is read at the end of that latch cycle. The deck runs once for
+* each sign. Each step starts from its own auto-zero, as the converter's first decision does, so
+* the full-scale residues of earlier steps do not add up on CO3. The parameter is not called sgn,
+* because ngspice takes that name for its sign function and reads sgn*vfs as zero.
+.param nstep=9 vstep=0.125m vlow=-0.5m polarity=1 vfs=0.25
 .param tnov=2n tedge=1n
+.param per={1/fclk}
 
 * supplies, references and bias
 Vvdd vdd 0 {vdd}
@@ -16,45 +19,58 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 50
 Xbias vdd 0 vcm ib vcmi bias_pre_lean
 
-* residue: the full-scale pulse in the first decision of every four cycles, the staircase under it
+* residue: the full-scale pulse over the first t1 of every step, the staircase under it
 Vin_cm in_cm 0 {vcm}
-Vfsp fsp in_cm pulse({sgn*vfs} 0 {2.5/fclk} 10n 10n {2/fclk-10n} {4/fclk})
-Vfsn in_cm fsn pulse({sgn*vfs} 0 {2.5/fclk} 10n 10n {2/fclk-10n} {4/fclk})
+Vfsp fsp in_cm pwl(0 0 {0.5*per} 0 {0.5*per+10n} {polarity*vfs} {2.5*per} {polarity*vfs}
++ {2.5*per+10n} 0 {5*per} 0) r=0
+Vfsn in_cm fsn pwl(0 0 {0.5*per} 0 {0.5*per+10n} {polarity*vfs} {2.5*per} {polarity*vfs}
++ {2.5*per+10n} 0 {5*per} 0) r=0
 Vinp inp_src fsp pwl(
 + 0 {vlow/2}
-+ {4.5/fclk} {vlow/2} {4.5/fclk+10n} {(vlow+vstep)/2}
-+ {8.5/fclk} {(vlow+vstep)/2} {8.5/fclk+10n} {(vlow+2*vstep)/2}
-+ {12.5/fclk} {(vlow+2*vstep)/2} {12.5/fclk+10n} {(vlow+3*vstep)/2}
-+ {16.5/fclk} {(vlow+3*vstep)/2} {16.5/fclk+10n} {(vlow+4*vstep)/2}
-+ {20.5/fclk} {(vlow+4*vstep)/2} {20.5/fclk+10n} {(vlow+5*vstep)/2}
-+ {24.5/fclk} {(vlow+5*vstep)/2} {24.5/fclk+10n} {(vlow+6*vstep)/2}
-+ {28.5/fclk} {(vlow+6*vstep)/2} {28.5/fclk+10n} {(vlow+7*vstep)/2}
-+ {32.5/fclk} {(vlow+7*vstep)/2} {32.5/fclk+10n} {(vlow+8*vstep)/2})
++ {7.5*per} {vlow/2} {7.5*per+10n} {(vlow+vstep)/2}
++ {12.5*per} {(vlow+vstep)/2} {12.5*per+10n} {(vlow+2*vstep)/2}
++ {17.5*per} {(vlow+2*vstep)/2} {17.5*per+10n} {(vlow+3*vstep)/2}
++ {22.5*per} {(vlow+3*vstep)/2} {22.5*per+10n} {(vlow+4*vstep)/2}
++ {27.5*per} {(vlow+4*vstep)/2} {27.5*per+10n} {(vlow+5*vstep)/2}
++ {32.5*per} {(vlow+5*vstep)/2} {32.5*per+10n} {(vlow+6*vstep)/2}
++ {37.5*per} {(vlow+6*vstep)/2} {37.5*per+10n} {(vlow+7*vstep)/2}
++ {42.5*per} {(vlow+7*vstep)/2} {42.5*per+10n} {(vlow+8*vstep)/2})
 Vinn fsn inn_src pwl(
 + 0 {vlow/2}
-+ {4.5/fclk} {vlow/2} {4.5/fclk+10n} {(vlow+vstep)/2}
-+ {8.5/fclk} {(vlow+vstep)/2} {8.5/fclk+10n} {(vlow+2*vstep)/2}
-+ {12.5/fclk} {(vlow+2*vstep)/2} {12.5/fclk+10n} {(vlow+3*vstep)/2}
-+ {16.5/fclk} {(vlow+3*vstep)/2} {16.5/fclk+10n} {(vlow+4*vstep)/2}
-+ {20.5/fclk} {(vlow+4*vstep)/2} {20.5/fclk+10n} {(vlow+5*vstep)/2}
-+ {24.5/fclk} {(vlow+5*vstep)/2} {24.5/fclk+10n} {(vlow+6*vstep)/2}
-+ {28.5/fclk} {(vlow+6*vstep)/2} {28.5/fclk+10n} {(vlow+7*vstep)/2}
-+ {32.5/fclk} {(vlow+7*vstep)/2} {32.5/fclk+10n} {(vlow+8*vstep)/2})
++ {7.5*per} {vlow/2} {7.5*per+10n} {(vlow+vstep)/2}
++ {12.5*per} {(vlow+vstep)/2} {12.5*per+10n} {(vlow+2*vstep)/2}
++ {17.5*per} {(vlow+2*vstep)/2} {17.5*per+10n} {(vlow+3*vstep)/2}
++ {22.5*per} {(vlow+3*vstep)/2} {22.5*per+10n} {(vlow+4*vstep)/2}
++ {27.5*per} {(vlow+4*vstep)/2} {27.5*per+10n} {(vlow+5*vstep)/2}
++ {32.5*per} {(vlow+5*vstep)/2} {32.5*per+10n} {(vlow+6*vstep)/2}
++ {37.5*per} {(vlow+6*vstep)/2} {37.5*per+10n} {(vlow+7*vstep)/2}
++ {42.5*per} {(vlow+7*vstep)/2} {42.5*per+10n} {(vlow+8*vstep)/2})
 Rinp inp_src inp {rsrc}
 Rinn inn_src inn {rsrc}
 
-* cycle 0: auto-zero, outer plates released one non-overlap after the gates
-Vaz az_src 0 pwl(0 {vdd} {1/fclk-tnov} {vdd} {1/fclk-tnov+tedge} 0)
-Vazb azb_src 0 pwl(0 0 {1/fclk-tnov} 0 {1/fclk-tnov+tedge} {vdd})
-Vscm scm_src 0 pwl(0 {vdd} {1/fclk} {vdd} {1/fclk+tedge} 0)
-Vscmb scmb_src 0 pwl(0 0 {1/fclk} 0 {1/fclk+tedge} {vdd})
+* auto-zero in the first cycle of every step, outer plates released one non-overlap after the gates
+Vaz az_src 0 pwl(0 {vdd} {per-tnov} {vdd} {per-tnov+tedge} 0 {5*per-tnov-tedge} 0
++ {5*per-tnov} {vdd} {5*per} {vdd}) r=0
+Vazb azb_src 0 pwl(0 0 {per-tnov} 0 {per-tnov+tedge} {vdd} {5*per-tnov-tedge} {vdd}
++ {5*per-tnov} 0 {5*per} 0) r=0
+Vscm scm_src 0 pwl(0 {vdd} {per} {vdd} {per+tedge} 0 {5*per-tedge} 0 {5*per} {vdd}) r=0
+Vscmb scmb_src 0 pwl(0 0 {per} 0 {per+tedge} {vdd} {5*per-tedge} {vdd} {5*per} 0) r=0
 
-* every second cycle from cycle 1: t1 with the reset in phi1, then the latch in the next phi1
-Vcon con_src 0 pulse(0 {vdd} {1/fclk+tnov} {tedge} {tedge} {1/fclk-2*tnov-tedge} {2/fclk})
-Vconb conb_src 0 pulse({vdd} 0 {1/fclk+tnov} {tedge} {tedge} {1/fclk-2*tnov-tedge} {2/fclk})
-Vrst rst_src 0 pulse(0 {vdd} {1/fclk+tnov} {tedge} {tedge} {0.5/fclk-2*tnov-tedge} {2/fclk})
-Vrstb rstb_src 0 pulse({vdd} 0 {1/fclk+tnov} {tedge} {tedge} {0.5/fclk-2*tnov-tedge} {2/fclk})
-Vlat lat_src 0 pulse(0 {vdd} {2/fclk+tnov} {tedge} {tedge} {0.5/fclk-2*tnov-tedge} {2/fclk})
+* t1 in the second and fourth cycles of every step, with the reset in phi1, and the latch in the
+* phi1 after each
+.param on1={per+tnov} off1={2*per-tnov} on3={3*per+tnov} off3={4*per-tnov}
+.param roff1={1.5*per-tnov} roff3={3.5*per-tnov}
+.param lon2={2*per+tnov} loff2={2.5*per-tnov} lon4={4*per+tnov} loff4={4.5*per-tnov}
+Vcon con_src 0 pwl(0 0 {on1} 0 {on1+tedge} {vdd} {off1-tedge} {vdd} {off1} 0
++ {on3} 0 {on3+tedge} {vdd} {off3-tedge} {vdd} {off3} 0 {5*per} 0) r=0
+Vconb conb_src 0 pwl(0 {vdd} {on1} {vdd} {on1+tedge} 0 {off1-tedge} 0 {off1} {vdd}
++ {on3} {vdd} {on3+tedge} 0 {off3-tedge} 0 {off3} {vdd} {5*per} {vdd}) r=0
+Vrst rst_src 0 pwl(0 0 {on1} 0 {on1+tedge} {vdd} {roff1-tedge} {vdd} {roff1} 0
++ {on3} 0 {on3+tedge} {vdd} {roff3-tedge} {vdd} {roff3} 0 {5*per} 0) r=0
+Vrstb rstb_src 0 pwl(0 {vdd} {on1} {vdd} {on1+tedge} 0 {roff1-tedge} 0 {roff1} {vdd}
++ {on3} {vdd} {on3+tedge} 0 {roff3-tedge} 0 {roff3} {vdd} {5*per} {vdd}) r=0
+Vlat lat_src 0 pwl(0 0 {lon2} 0 {lon2+tedge} {vdd} {loff2-tedge} {vdd} {loff2} 0
++ {lon4} 0 {lon4+tedge} {vdd} {loff4-tedge} {vdd} {loff4} 0 {5*per} 0) r=0
 
 * 50 Ohm drivers
 Raz az_src az 50
@@ -84,15 +100,15 @@ XMbn qbi qb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMbp qbi qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 
 * The step limit only applies between edges; every source corner is a breakpoint.
-.tran 20n {(4*nstep+1)/fclk}
+.tran 20n {5*nstep/fclk}
 
 .control
 set num_threads=1
 let run = 0
 foreach sign 1 -1
   if run gt 0
+    alterparam polarity = $sign
     reset
-    alterparam sgn = $sign
   end
   run
   let run = run + 1
@@ -110,7 +126,7 @@ foreach sign 1 -1
   let qlast = 0
   let k = 0
   while k < 9
-    let tread = (4*k+5)*tper - 5e-9
+    let tread = (5*k+5)*tper - 5e-9
     meas tran qread find v(q) at=$&tread
     let qbit = qread gt 0.5
     if qbit eq 0
@@ -134,10 +150,10 @@ foreach sign 1 -1
   let gdiff = v(xcmp.gp)-v(xcmp.gn)
   if nzero gt 0
     if nzero lt 9
-      let tend = (4*nzero)*tper - 2.5n
+      let tend = (5*nzero-1)*tper - 2.5n
       meas tran od0 find odiff at=$&tend
       meas tran gd0 find gdiff at=$&tend
-      let tend = (4*nzero+4)*tper - 2.5n
+      let tend = (5*nzero+4)*tper - 2.5n
       meas tran od1 find odiff at=$&tend
       meas tran gd1 find gdiff at=$&tend
       let pre_gain = (od1-od0)/(gd1-gd0)

@@ -234,6 +234,7 @@ Longer runs stay outside CI, and their results are recorded in
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`signoff/crossings/`) |
+| `make hot` | the whole converter at ff, 105 C at 1.32 and 1.08 V: the four DC inputs, both test modes and the centres of codes 10 and 1013 (`signoff/hot/`) |
 | `make mismatch` | the whole converter at ss over 5 mismatch samples, four inputs and both test modes (`signoff/mismatch/`) |
 | `make sweep` | 19 DC inputs, within one LSB on both sides of mid-scale and of the quarter-scale transitions, and both test modes, at tt and ss_cold, on the `adc` bench of CI; writes `build/sweep/sweep.csv` |
 | `make ramp` | one conversion at every corner from the sequencer's own reset and 32-cycle hold (`adc_ramp`, `signoff/sweep/`); its recorded codes at ss, ss_cold and ff come from the schematics before half of R1 moved to rsil, and only tt was repeated on the drawn cells |
