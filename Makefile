@@ -99,7 +99,7 @@ pictures: build/gds/ota.gds build/gds/caparray.gds
 
 # each block's shortest bench at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := bias_start switch_ron ota_stab ota_settle stage_offset pre_stab cmp_offset
+CROSSING_BENCHES := bias_start switch_ron ota_stab ota_settle stage_offset pre_stab cmp_offset cmp_history
 
 .PHONY: crossings
 crossings: all

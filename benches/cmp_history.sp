@@ -66,6 +66,7 @@ Xdprst vdd 0 eprst1 p1e 0 p2e prst prstb drv
 Xdscm vdd 0 eaz1 p1l eaz2 p2l scm scmb drv_hold
 Xdcon vdd 0 econ1 p1l econ2 p2l con conb drv_mid
 Xdlat vdd 0 elat1 p1l 0 p2l lat latb drv
+Xdidle vdd 0 econ1 econ2 elat1 idle idleb drv_idle
 
 * the rest of the network on the AZ and SCM lines: the OTAs' auto-zero switches and the summing-node
 * precharge
@@ -95,7 +96,7 @@ Rinn inn_src inn 1k
 XCap inp 0 cap_cmim w=18.2u l=18.2u m=4
 XCan inn 0 cap_cmim w=18.2u l=18.2u m=4
 
-Xcmp vdd 0 vcm inp inn ib az azb scm scmb con conb prst prstb lat q qb comparator
+Xcmp vdd 0 vcm inp inn ib az azb scm scmb idle idleb con conb prst prstb lat q qb comparator
 
 * sequencer inputs on Q and QB
 XMqn qi q 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

@@ -1,5 +1,6 @@
 * caudal-cycle comparator: residual offset after auto-zero, by a staircase threshold search
 
+.include ../spice/clocks.spice
 .include ../spice/comparator.spice
 .include bias_feed.spice
 
@@ -56,6 +57,15 @@ Vazb azb_src 0 pwl(0 0 {per-tnov} 0 {per-tnov+tedge} {vdd} {5*per-tnov-tedge} {v
 Vscm scm_src 0 pwl(0 {vdd} {per} {vdd} {per+tedge} 0 {5*per-tedge} 0 {5*per} {vdd}) r=0
 Vscmb scmb_src 0 pwl(0 0 {per} 0 {per+tedge} {vdd} {5*per-tedge} {vdd} {5*per} 0) r=0
 
+* Outer plates at VCM through auto-zero, and from the phi2 of each latch cycle as adc_core's idle
+* driver sets them after a decision, so the full-scale residue stays on CO3 for t1 and the latch
+* half as in the converter. They leave VCM again a quarter cycle before the test step's t1.
+.param ion2={2.5*per} ioff2={2.75*per} ion4={4.5*per}
+Vidle idle_src 0 pwl(0 {vdd} {per} {vdd} {per+tedge} 0 {ion2-tedge} 0 {ion2} {vdd}
++ {ioff2} {vdd} {ioff2+tedge} 0 {ion4-tedge} 0 {ion4} {vdd} {5*per} {vdd}) r=0
+Vidleb idleb_src 0 pwl(0 0 {per} 0 {per+tedge} {vdd} {ion2-tedge} {vdd} {ion2} 0
++ {ioff2} 0 {ioff2+tedge} {vdd} {ion4-tedge} {vdd} {ion4} 0 {5*per} 0) r=0
+
 * t1 in the second and fourth cycles of every step, with the reset in phi1, and the latch in the
 * phi1 after each
 .param on1={per+tnov} off1={2*per-tnov} on3={3*per+tnov} off3={4*per-tnov}
@@ -77,14 +87,19 @@ Raz az_src az 50
 Razb azb_src azb 50
 Rscm scm_src scm 50
 Rscmb scmb_src scmb 50
+Ridle idle_src idle 50
+Ridleb idleb_src idleb 50
 Rcon con_src con 50
 Rconb conb_src conb 50
 Rrst rst_src rst 50
 Rrstb rstb_src rstb 50
-Rlat lat_src lat 50
+Rlat lat_src lat_phase 50
+
+* latch clock through the converter's own driver
+Xdlat vdd 0 vdd lat_phase 0 0 lat latb drv
 
 Vprobe vdd vdd_cmp 0
-Xcmp vdd_cmp 0 vcm inp inn ib az azb scm scmb con conb rst rstb lat q qb comparator
+Xcmp vdd_cmp 0 vcm inp inn ib az azb scm scmb idle idleb con conb rst rstb lat q qb comparator
 
 * The operating point finds the set-reset latch balanced, and a noiseless transient keeps it there
 * until the first firing. Start it from a clean state instead.
@@ -98,6 +113,11 @@ XMqn qi q 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMqp qi q vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMbn qbi qb 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMbp qbi qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+
+* The latch firing on preamp outputs still at the rails from a full-scale residue ended in Newton
+* failures at ss_cold in 1 to 3 of 40 mismatch samples, whatever its clock's edge or the step
+* limit. Newton at reltol 5e-5 has run all 40 through.
+.option reltol=5e-5
 
 * The step limit only applies between edges; every source corner is a breakpoint.
 .tran 20n {5*nstep/fclk}

@@ -21,6 +21,10 @@ Vscm scm_src 0 {vdd}
 Rscm scm_src scm 50
 Vscmb scmb_src 0 0
 Rscmb scmb_src scmb 50
+Vidle idle_src 0 {vdd}
+Ridle idle_src idle 50
+Vidleb idleb_src 0 0
+Ridleb idleb_src idleb 50
 Vcon con_src 0 0
 Rcon con_src con 50
 Vconb conb_src 0 {vdd}
@@ -34,7 +38,7 @@ Rlat lat_src lat 50
 
 * the comparator, opened at the preamp gates
 Xpre vdd 0 pinp pinn op on vcm ib preamp
-Xfe vdd 0 vcm inp inn gp gn op on az azb scm scmb con conb rst rstb cmp_front
+Xfe vdd 0 vcm inp inn gp gn op on az azb scm scmb idle idleb con conb rst rstb cmp_front
 Xlat vdd 0 on op lat q qb latch
 
 * sequencer inputs on Q and QB

@@ -12,7 +12,10 @@ merged yet. A review of the landed converter at commit afc7d0d, which read its
 netlists, benches and notes and ran one deck, added cases 48 to 52, and a
 paper review of the divider as built (the last section of
 ``doc/cmfb_change.rst``, with the parasitics of its drawn layout) added cases
-53 to 55, which stand against that build and wait for the next one. Where a later case changes the fix of an earlier one (cases 25
+53 to 55, which stand against that build and wait for the next one. Case 56
+is the comparator fault found at ff, 105 C, and a review of its repair, given
+only the specification and the changed comparator plan, added cases 57 and
+58. Where a later case changes the fix of an earlier one (cases 25
 and 29 by 33 and 37, 33 by 40), the later one stands. The third review also
 asked whether the gain boosters fit the specification's plain folded cascodes,
 which case 19 answers. Each line says how the design answers it and which
@@ -628,4 +631,24 @@ bench, row or test covers it now.
      - Judge the gain and the saturation margins at 0.28 and 0.78 V and at
        0.32 and 0.82 V as well. Not done.
      - ``ota_stab`` at ss_cold and ss on the extracted OTA.
-
+   * - 56
+     - At ff, 105 C off auto-zero switches leak 30 nA from the gates to
+       railed outputs, so the threshold follows residues (21 LSB).
+     - breaks the function
+     - Series switch, middle at VCM, CO3 plates at VCM between decisions
+     - ``cmp_history``, ``make hot``
+   * - 57
+     - With two switches in series a gm-cell model of the preamp lost about
+       10 degrees in the auto-zero loop at ss, 1.08 V, -40 C (49 degrees, 29
+       with a 200 MHz folding pole).
+     - margin
+     - None needed. The preamp itself keeps 95.6 degrees there and at least
+       83.0 at every corner.
+     - ``pre_pm`` at every corner and at the crossings
+   * - 58
+     - The plan gave 60 fF on the gate node with k = 0.91, which needs about
+       100 fF.
+     - a claim too wide
+     - k = 0.91 is the simulated coupling, so the gate node carries about
+       100 fF. No figure depends on the 60 fF.
+     - ``cmp_history`` reads the gates directly

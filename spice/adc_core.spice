@@ -14,7 +14,7 @@
 Xbias VDD VSS IB1 IB2 IB3 VCMI bias
 Xota1 VDD VSS G1P G1N A1P A1N VCM IB1 ota
 Xota2 VDD VSS G2P G2N A2P A2N VCM IB2 ota
-Xcmp VDD VSS VCM A2P A2N IB3 AZ AZB SCM SCMB CON CONB PRST PRSTB LAT Q QB comparator
+Xcmp VDD VSS VCM A2P A2N IB3 AZ AZB SCM SCMB IDLE IDLEB CON CONB PRST PRSTB LAT Q QB comparator
 
 * loop
 Xnet VDD VSS VCM VCMI VINP VINN VREFP VREFN A1P A1N G1P G1N A2P A2N G2P G2N
@@ -52,5 +52,8 @@ Xd20 VDD VSS E1_20 P1L E2_20 P2L C5BS C5BSB drv_tg
 Xd21 VDD VSS E1_21 P1L E2_21 P2L C5BX C5BXB drv_tg
 Xd22 VDD VSS E1_22 P1L E2_22 P2L CON CONB drv_mid
 Xd23 VDD VSS E1_23 P1L E2_23 P2L LAT LATB drv
+
+* CO3 outer plates to VCM between decisions, from the enables of CON and the latch
+Xdidle VDD VSS E1_22 E2_22 E1_23 IDLE IDLEB drv_idle
 
 .ends adc_core

@@ -90,3 +90,14 @@ Xgb GB G VDD VSS sg13g2_inv_8
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv_az
+
+* CO3 outer plates to VCM while no enable of CON or of the latch is set. Those enables span from
+* the phi2 before t1 to the phi2 of t2, so the plates leave VCM before CON closes and return only
+* once the latch has fired.
+.subckt drv_idle VDD VSS C1 C2 L1 G GB
+Xany N C1 C2 L1 VDD VSS sg13g2_or3_1
+Xg G N VDD VSS sg13g2_inv_2
+Xgb GB G VDD VSS sg13g2_inv_2
+XW1 G VSS cparasitic c=20f
+XW2 GB VSS cparasitic c=20f
+.ends drv_idle
