@@ -323,6 +323,55 @@ Bench artefacts in pre_stab
    the first latch cycle. In ngspice's control language ``let x = a > b`` is
    taken as an output redirection, so comparisons use ``gt``.
 
+Threshold following the residues at ff and 105 C
+   At ff, 105 C the converter's codes were up to 21 LSB off: +0.4575 V gave
+   959 at 1.32 V, and the centres of codes 10 and 1013 gave 16 and 1007 at
+   both supply ends (``make hot`` on commit 010ce68). Between decisions the
+   gates carry the last residue and the preamp outputs sit at the rails. The
+   off auto-zero switch on the low output then leaks about 30 nA (10u, ff,
+   105 C), so each gate relaxed toward its own output and the stored offset
+   followed the residues. In ``cmp_history`` the charge on CO3 moved 158 mV
+   after eight residues of one sign, and four of the eight decisions were
+   wrong.
+
+   We made the auto-zero switch two switches in series and tied their middle
+   node to VCM once SCM opens, so the switch on the gate only sees mid-rail.
+   That alone left 5.7 mV at ff, 105 C and 3.1 mV at ff, -40 C, and -0.4634 V
+   still gave 35 at ff, 105 C, 1.08 V. The rest comes from the gates
+   themselves. With the outputs at the rails, the gate current of the
+   conducting input device rises three to five times for every 80 mV of gate
+   voltage (30, 150 and 450 pA at 0.70, 0.78 and 0.86 V at ff, -40 C, in an
+   operating point of the preamp with its gates held), and the gate switch's
+   diffusion leaks 0.19 nA at 0.45 V against 0.12 nA at 0.65 V (ff, 105 C,
+   1.08 V). Both act only while the gates carry a residue, so the outer
+   plates of CO3 now go back to VCM from the phi2 of t2 to the phi2 before the
+   next t1, through a driver of their own (``drv_idle``) that decodes the
+   enables of CON and the latch. The gates carry a residue for 1.5 of every 6
+   cycles. After eight residues of one sign the charge on CO3 now moves
+   1.28 mV at ff, 105 C, 0.68 mV at ff, -40 C and 0.24 mV at tt (schematic,
+   ``signoff sim`` of ``cmp_history``), and at decision n a shift counts
+   1/2^n at the input. A gate switch of 4u or 6u changed nothing that
+   ``cmp_offset`` resolves, so it stays 10u, where its injection is known.
+
+Offset bench without its full-scale residues
+   ``cmp_offset`` was meant to put a full-scale residue before every test
+   step, but its parameter was named sgn, which ngspice reads as its sign
+   function, so sgn*vfs was zero, and alterparam came after reset, so the
+   second run repeated the first. With the residues in place, eight
+   full-scale residues of one sign since the only auto-zero moved the
+   threshold beyond the +-0.5 mV window at tt, ss and ff. A decision of full
+   weight never follows such a history in the converter (the first one
+   follows none), and ``cmp_history`` covers the history itself. The bench
+   now auto-zeroes before every test step and puts one full-scale residue on
+   CO3 first, for t1 and the latch half as in the converter. The parameter is
+   named polarity and set before reset.
+
+Comparator history bench slow with the phase generator
+   With the phase generator in the deck one sign took 469 s at tt, four fifths
+   of it in the generator's delay chains. The bench drives the same drivers
+   from phase sources with the generator's edges and gaps at tt. A sign takes
+   84 s, and the charge figure moved by 2 uV.
+
 Stage offset
 ------------
 
@@ -1321,7 +1370,8 @@ preamp are schematics.
      - -0.06
      - -0.06
 
-Every block still works at every crossing. Two OTA figures miss there. The
+Every block bench of that run worked at every crossing, and two OTA figures
+missed there. The
 output common-mode error is outside the +-20 mV of ``ota_cm_err`` at all four,
 which is the same open fault as at ss_cold. At ff_hot_low the OTA's gain falls
 to 51.9 dB with the outputs at +-0.25 V per side. Its cause was not analysed
@@ -1392,3 +1442,39 @@ The real switches slow ``ota_settle`` at ff_hot_low and ff_wcs by 11 to 14 ns
 and leave it within 120 ns at every crossing. The two OTA faults stand as
 before: the common-mode error at all four, and 51.4 dB at +-0.25 V per side
 at ff_hot_low.
+
+The comparator's benches were run again at the four crossings once its
+auto-zero switch was split and its outer plates went to VCM between
+decisions, with ``cmp_offset`` putting its full-scale residue before every
+step and the new ``cmp_history`` (schematic, ``signoff sim``, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - ``pre_stab``, auto-zero and worst CM margin (deg)
+     - 95.6, 67.8
+     - 85.4, 67.5
+     - 89.3, 66.4
+     - 85.3, 66.7
+   * - ``cmp_offset``, both signs (mV)
+     - +-0.06
+     - +-0.31
+     - +-0.06
+     - +-0.31
+   * - ``cmp_history``, wrong decisions and charge moved (mV)
+     - 0, 0.05
+     - 0, 1.22
+     - 0, 0.05
+     - 0, 1.07
+
+Every block row holds at every crossing except the two OTA figures above. At
+the fast and hot crossings one full-scale residue, held on CO3 for t1 and the
+latch half, still moves the comparator's threshold by about 0.3 mV, within
+the +-0.5 mV of ``cmp_offset``. The whole converter was run at ff, 105 C at
+both supply ends by ``make hot``: every code lies within 2 LSB of the ideal
+one (README, Comparator).

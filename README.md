@@ -104,9 +104,11 @@ phase margins by up to 5.5 degrees against the run of commit e80cd36.
 | ota_cm_err | output common-mode error at 0 and +-0.25 V (mV) | within +-20 | +3.0 | +3.3 | -26.1 | -1.6 |
 | ota_cm_err_mismatch | the same over 10 samples (mV) | within +-20 | | | -52.8 to +2.9 | |
 | | OTA DC gain at mid swing and at +-0.25 V (dB) | | 77.2, 75.8 | 70.6, 63.7 | 79.6, 78.0 | 81.4, 80.7 |
-| pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.7 | 90.9 | 112.1 | 83.2 |
-| pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 60.8 | 63.0 | 62.6 | 59.9 |
-| cmp_offset | residual offset after full-scale residues, 40 samples (mV) | within +-0.5 | | -0.0625 to +0.0625 | -0.0625 to +0.0625 | |
+| pre_pm | preamp auto-zero loop (deg) | at least 45 | 85.0 | 89.0 | 95.6 | 83.0 |
+| pre_cm_pm | preamp CMFB, worst phase (deg) | at least 45 | 66.5 | 68.3 | 67.8 | 65.8 |
+| cmp_offset | residual offset after one full-scale residue, 40 samples (mV) | within +-0.5 | | -0.1875 to +0.1875 | -0.0625 to +0.0625 | |
+| cmp_history | wrong decisions after eight residues of one sign | 0 | 0 | 0 | 0 | 0 |
+| | charge moved on CO3 by those residues, at the gates (mV) | | 0.24 | 0.27 | 0.05 | 0.68 |
 | stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -31.8 to +33.4 | -105.1 to +87.6 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
 | switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1 | 8.3 | 0.15 |
@@ -114,7 +116,10 @@ phase margins by up to 5.5 degrees against the run of commit e80cd36.
 
 The rows ota_az_pm, ota_cm_err, ota_cm_err_mismatch, stage_offset,
 open_order, switch_tg_rc and switch_top_rc are the project's own, from the
-design review. The comparator's threshold search steps 0.125 mV, so
+design review, and so is cmp_history, which `signoff/comparator-hot.toml`
+judges. The comparator rows (pre_pm, pre_cm_pm, cmp_offset, cmp_history) come
+from `signoff sim` on commit 23ba480, the comparator as it now stands. The
+comparator's threshold search steps 0.125 mV, so
 +-0.0625 mV means that every sample's threshold lies within half a step of
 zero. The bias start-up figure of 1 us is the time step of the 10 ms ramp
 case.
@@ -126,6 +131,59 @@ OTA's step there. The wider transfer switch costs stage offset at ss_cold.
 A switched-capacitor CMFB sense was built, drawn and extracted to mend the
 cold common mode (`doc/cmfb_change.rst`), but its extracted OTA misses
 `ota_settle` at ss_cold, so it is not merged.
+
+### Comparator
+
+The preamp holds its offset on CO3 for the whole conversion, so nothing that
+the residues drive may leak onto its gates. Between decisions the preamp's
+outputs sit at the rails, and an off switch with one side at a rail leaks
+about 30 nA at ff and 105 C. The auto-zero switch is therefore two
+transmission gates in series, and their middle node is tied to VCM once
+auto-zero ends, so the gate switch only ever sees mid-rail. The gate current
+of the conducting input device and the gate switch's diffusion leakage both
+grow with the residue that the gates carry. The outer plates of CO3 therefore
+sit at VCM except from the phi2 before t1 to the phi2 of t2, through a driver
+(`drv_idle`) that decodes the enables of CON and the latch, so the gates carry
+a residue for 1.5 of every 6 cycles.
+
+`cmp_history` auto-zeroes the comparator once and then decides eight
+residues of one sign, falling from 0.48 to 0.05 V, six cycles apart through
+the converter's drivers, as near the ends of the range. It then reads how far
+the charge on CO3 has moved, as a voltage at the gates. Its configuration,
+`signoff/comparator-hot.toml`, adds the fast and hot corners that the locked
+list leaves out. The figures are schematic figures from `signoff sim` on
+commit 23ba480:
+
+| Corner | tt | ss | ss_cold | ff | ff, 105 C, 1.32 V | ff, 105 C, 1.08 V | tt, 105 C, 1.08 V |
+|---|---|---|---|---|---|---|---|
+| wrong decisions (limit 0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| charge moved (mV) | 0.24 | 0.27 | 0.05 | 0.68 | 1.28 | 1.22 | 0.49 |
+
+A threshold shift at decision n counts 1/2^n at the input. Before this
+arrangement the charge moved 158 mV at ff, 105 C, four of the eight decisions
+were wrong, and the converter gave codes up to 21 LSB off there.
+
+`make hot` converts the four DC inputs, both test modes and the centres of
+codes 10 and 1013 at ff, 105 C at both supply ends (schematic with extracted
+OTA and array, commit 23ba480):
+
+| Input | Ideal code | ff, 105 C, 1.32 V | ff, 105 C, 1.08 V |
+|---|---|---|---|
+| -0.48975 V | 10 | 10 | 9 |
+| -0.4634 V | 37 | 37 | 35 |
+| -0.2065 V | 300 | 300 | 299 |
+| +0.0034 V | 515 | 516 | 515 |
+| +0.4575 V | 980 | 981 | 981 |
+| +0.48975 V | 1013 | 1014 | 1014 |
+| +0.3 V, TM = 01 | 510 to 514 | 512 | 512 |
+| -0.3 V, TM = 10 | at least 1021 | 1023 | 1023 |
+
+The waveforms of -0.4634 V at 1.08 V show where its 2 LSB come from. The
+residues at A2 leave their ideal values by -8.6 mV at bit 3 and by -192 mV at
+bit 7 (about 1.5 LSB at the input), and the comparator decides each of them
+by its sign. The OTA's gain falls to 51.4 dB with its outputs at +-0.25 V
+per side at this corner (`crossings_ota` in `signoff/pending`), which is the
+likely cause but has not been shown to be.
 
 ### Sequencer
 
