@@ -492,6 +492,25 @@ Transmission gates too narrow at ss_cold
    ss_cold, 24.8 ns on 2 pF against the 10 ns budget (``switch_ron``). It is now
    24 um and 48 um, 4.1 kOhm and 8.3 ns.
 
+
+Auto-zero opened after SCM once the comparator's switches changed
+   The comparator's repair for the threshold that followed the residues
+   (Comparator above) put 60 um more NMOS and PMOS gate on the AZ nets and
+   took its outer-plate switches, 40 um a side, off SCM. The CI run of commit
+   756ada2 then gave ``open_order`` -0.017 ns at ff (``adc``, +0.0034 V): AZB
+   crossed half the supply 0.12 ns after AZ, and SCM's G fell 0.02 ns before
+   AZB did. The drivers now follow the new loads: SCM, about 12 um of gate a
+   side, takes inv_1 for both inverters in place of inv_2, and AZB, 252 um of
+   PMOS gate, takes inv_16 in place of inv_8. The AZ margin then read 0.046,
+   0.115, 0.106 and 0.021 ns at tt, ss, ss_cold and ff, against 0.096,
+   0.182, 0.180 and 0.061 ns before the comparator changed (``signoff sim``
+   of ``adc`` at +0.0034 V, OTA and array extracted, one run each). The SCM
+   change alone gave -0.006 ns at ff, and inv_8 on AZ's G with inv_16 on
+   AZB 0.006 ns. The codes did not move (515, 515, 514, 515), and
+   ``ota_settle`` at ss (109.3 ns) and ``cmp_history`` at ff_hot (no wrong
+   decision, 1.28 mV) read as before. The margin at ff stays thin, because
+   the early and late phases are one ``sg13g2_dlygate4sd1_1`` and one
+   ``sg13g2_buf_4`` apart.
 Whole converter
 ---------------
 

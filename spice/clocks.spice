@@ -72,21 +72,27 @@ XW2 GB VSS cparasitic c=20f
 * both halves, so the and term keeps the switch closed through the
 * non-overlap gap; the final opening still follows the phase, because the
 * sequencer clears E1 at the start of the last half.
+* Used for SCM: four top-plate switches and the comparator's two middle-node
+* clamps, about 12 um of gate on G and on GB, so inv_1. A stronger driver
+* would open SCM before the heavier auto-zero group has opened.
 .subckt drv_hold VDD VSS E1 P1 E2 P2 G GB
 Xboth H E1 E2 VDD VSS sg13g2_and2_1
 Xgate N E1 P1 E2 P2 H VDD VSS sg13g2_a221oi_1
-Xg G N VDD VSS sg13g2_inv_2
-Xgb GB G VDD VSS sg13g2_inv_2
+Xg G N VDD VSS sg13g2_inv_1
+Xgb GB G VDD VSS sg13g2_inv_1
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv_hold
 
-* auto-zero: four bottom-plate gates and the two CO3 gates, about 0.45 pF
+* auto-zero: four bottom-plate gates and the comparator's two series switches a
+* side, 156 um of NMOS gate on G and 252 um of PMOS gate on GB. GB rises last,
+* so it takes inv_16; an inv_8 on G instead of inv_4 slowed the a221oi's edge
+* more than it gained.
 .subckt drv_az VDD VSS E1 P1 E2 P2 G GB
 Xboth H E1 E2 VDD VSS sg13g2_and2_1
 Xgate N E1 P1 E2 P2 H VDD VSS sg13g2_a221oi_1
 Xg G N VDD VSS sg13g2_inv_4
-Xgb GB G VDD VSS sg13g2_inv_8
+Xgb GB G VDD VSS sg13g2_inv_16
 XW1 G VSS cparasitic c=20f
 XW2 GB VSS cparasitic c=20f
 .ends drv_az
