@@ -508,9 +508,12 @@ Auto-zero opened after SCM once the comparator's switches changed
    change alone gave -0.006 ns at ff, and inv_8 on AZ's G with inv_16 on
    AZB 0.006 ns. The codes did not move (515, 515, 514, 515), and
    ``ota_settle`` at ss (109.3 ns) and ``cmp_history`` at ff_hot (no wrong
-   decision, 1.28 mV) read as before. The margin at ff stays thin, because
-   the early and late phases are one ``sg13g2_dlygate4sd1_1`` and one
+   decision, 1.28 mV) read as before. ``make hot`` on commit cb6229a gave
+   the codes of commit 23ba480 at ff, 105 C, with margins of 0.025 ns at
+   1.32 V and 0.041 ns at 1.08 V. The margin at ff stays thin, because the
+   early and late phases are one ``sg13g2_dlygate4sd1_1`` and one
    ``sg13g2_buf_4`` apart.
+
 Whole converter
 ---------------
 
@@ -1153,6 +1156,15 @@ Inputs that no row names, read at every corner
    tt, ss and ff; at ss_cold they sit 15 to 46 mV below it, the open
    ``ota_cm_err``.
 
+   On commit cb6229a the centre of one more code was converted at each
+   corner with ``signoff sim ... adc --corner C --at vin=V``, which saves the
+   gate nets only: 892 at tt for +0.37158 V (ideal 892), 90 at ss for
+   -0.41064 V (91), 632 at ss_cold for +0.11865 V (633) and 217 at ff for
+   -0.28760 V (217). In each judged conversion AZ and SCM open once, about
+   308 ns after it starts, rail to rail and with no runt pulse; AZB rises 86 to
+   235 ps after AZ falls and SCM falls 21 to 115 ps after AZB rises (ff
+   thinnest), and C1's top-plate pair closes 21 times.
+
 Cost of a conversion before and after the rebuilt stage
    ``rusage all`` of the same point (-0.4634 V at ss_cold, extracted OTA and
    array, one run alone on a shared machine): before the change (commit
@@ -1465,7 +1477,9 @@ at ff_hot_low.
 The comparator's benches were run again at the four crossings once its
 auto-zero switch was split and its outer plates went to VCM between
 decisions, with ``cmp_offset`` putting its full-scale residue before every
-step and the new ``cmp_history`` (schematic, ``signoff sim``, no mismatch):
+step and the new ``cmp_history`` (schematic, ``signoff sim``, no mismatch;
+``cmp_history`` repeated on commit cb6229a, after the drivers of AZ and SCM
+were resized, which neither of the other two benches uses):
 
 .. list-table::
    :header-rows: 1
@@ -1489,7 +1503,7 @@ step and the new ``cmp_history`` (schematic, ``signoff sim``, no mismatch):
      - 0, 0.05
      - 0, 1.22
      - 0, 0.05
-     - 0, 1.07
+     - 0, 1.06
 
 Every block row holds at every crossing except the two OTA figures above. At
 the fast and hot crossings one full-scale residue, held on CO3 for t1 and the

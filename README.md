@@ -36,8 +36,8 @@ per cycle and a SystemVerilog sequencer drives the switches. A conversion takes
 
 ## Results
 
-The figures below come from `signoff run` in the `.ci/run` of commit a05edca on
-a clean clone (2026-12-22), unless a line names another run. The OTA and the
+The figures below come from `signoff run` in the `.ci/run` of commit cb6229a on
+a clean clone (2026-12-23), unless a line names another run. The OTA and the
 capacitor array are simulated from their extracted layouts (capacitance only,
 the OTA's fingers merged into one device each); every other cell is its
 schematic with estimated wire loads. The real-number model is not built, so
@@ -58,13 +58,17 @@ full-scale outputs.
 | +0.4575 V | 00 | 980 | 980 | 980 | 980 | 980 |
 | +0.3 V on the pins | 01 (shorted) | 510 to 514 | 512 | 512 | 512 | 512 |
 | -0.3 V on the pins | 10 (reference) | at least 1021 | 1023 | 1023 | 1023 | 1023 |
-| Power (mW, limit 1.5) | | | 0.872 | 0.725 | 0.536 | 1.049 |
-| Opening margin of the top-plate groups (ns) | | at least 0 | 0.096 | 0.182 | 0.180 | 0.061 |
+| Power (mW, limit 1.5) | | | 0.882 | 0.733 | 0.543 | 1.060 |
+| Opening margin of the top-plate groups (ns) | | at least 0 | 0.046 | 0.115 | 0.106 | 0.021 |
 
-Every code is within 1 LSB of the ideal one, and so is one input that no row
-names at each corner, converted by hand with the same deck (+0.4985 V at tt
-gave 1022, -0.3377 V at ss 165, -0.0917 V at ss_cold 417, +0.2718 V at ff
-790; design notes, Inputs that no row names). The ends leaned outward by
+Every code is within 1 LSB of the ideal one, and so are inputs that no row
+names, converted by hand with the same deck at each corner: the centres of
+codes 892, 91, 633 and 217 gave 892 at tt, 90 at ss, 632 at ss_cold and 217
+at ff on this commit, and +0.4985 V at tt gave 1022, -0.3377 V at ss 165,
+-0.0917 V at ss_cold 417 and +0.2718 V at ff 790 on commit a05edca (design
+notes, Inputs that no row names). The opening margin is thinnest at ff,
+where the auto-zero group's PMOS gates rise 21 ps before SCM starts to open
+(design notes, Auto-zero opened after SCM). The ends leaned outward by
 about 1 LSB until the OTA's inputs were shielded from its outputs (see the
 OTA layout below), which took the refreshed reference's loss from 0.44 % to
 about 0.1 % a bit. Both OTAs' output common modes still sit 17 to 46 mV
@@ -77,8 +81,8 @@ a rising edge, so the bench marks the middle of every clock edge with a
 source of its own. The deck keeps Newton at reltol 1e-4 but lets the
 truncation error grow with trtol 40, and two decaying sines into capacitors of
 their own keep the step short through the supply ramp and the start of the
-OTAs' boosters. A conversion took 837 to 992 CPU seconds in that run (93,500
-to 100,900 Newton iterations, where trtol 7 took about 175,000), against the
+OTAs' boosters. A conversion took 773 to 935 CPU seconds in that run (94,300
+to 102,900 Newton iterations, where trtol 7 took about 175,000), against the
 4-minute budget of the plan (`signoff/pending`, adc_cpu_time). Every code is
 the same as at trtol 7 in the CI run of commit e80cd36.
 
@@ -109,7 +113,7 @@ phase margins by up to 5.5 degrees against the run of commit e80cd36.
 | cmp_offset | residual offset after one full-scale residue, 40 samples (mV) | within +-0.5 | | -0.1875 to +0.1875 | -0.0625 to +0.0625 | |
 | cmp_history | wrong decisions after eight residues of one sign | 0 | 0 | 0 | 0 | 0 |
 | | charge moved on CO3 by those residues, at the gates (mV) | | 0.24 | 0.27 | 0.05 | 0.68 |
-| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -31.8 to +33.4 | -105.1 to +87.6 | |
+| stage_offset | stage offset after auto-zero, 40 samples (uV) | within +-18 | | -31.7 to +33.4 | -105.2 to +87.6 | |
 | bias_start | start-up, worst of three cases (us) | at most 5 | 1 | 1 | 1 | 1 |
 | switch_tg_rc | bottom-plate gate on 2 pF, worst voltage (ns) | at most 10 | 0.34 | 1 | 8.3 | 0.15 |
 | switch_top_rc | top-plate switch on 2 pF at 0.30 V (ns) | at most 10 | 1.3 | 2.4 | 2.7 | 0.83 |
@@ -117,9 +121,7 @@ phase margins by up to 5.5 degrees against the run of commit e80cd36.
 The rows ota_az_pm, ota_cm_err, ota_cm_err_mismatch, stage_offset,
 open_order, switch_tg_rc and switch_top_rc are the project's own, from the
 design review, and so is cmp_history, which `signoff/comparator-hot.toml`
-judges. The comparator rows (pre_pm, pre_cm_pm, cmp_offset, cmp_history) come
-from `signoff sim` on commit 23ba480, the comparator as it now stands. The
-comparator's threshold search steps 0.125 mV, so
+judges. The comparator's threshold search steps 0.125 mV, so
 +-0.0625 mV means that every sample's threshold lies within half a step of
 zero. The bias start-up figure of 1 us is the time step of the 10 ms ramp
 case.
@@ -151,8 +153,7 @@ residues of one sign, falling from 0.48 to 0.05 V, six cycles apart through
 the converter's drivers, as near the ends of the range. It then reads how far
 the charge on CO3 has moved, as a voltage at the gates. Its configuration,
 `signoff/comparator-hot.toml`, adds the fast and hot corners that the locked
-list leaves out. The figures are schematic figures from `signoff sim` on
-commit 23ba480:
+list leaves out. The figures are schematic figures from the same CI run:
 
 | Corner | tt | ss | ss_cold | ff | ff, 105 C, 1.32 V | ff, 105 C, 1.08 V | tt, 105 C, 1.08 V |
 |---|---|---|---|---|---|---|---|
@@ -165,7 +166,8 @@ were wrong, and the converter gave codes up to 21 LSB off there.
 
 `make hot` converts the four DC inputs, both test modes and the centres of
 codes 10 and 1013 at ff, 105 C at both supply ends (schematic with extracted
-OTA and array, commit 23ba480):
+OTA and array, commit cb6229a; commit 23ba480, before the drivers of AZ and SCM
+were resized, gave the same codes):
 
 | Input | Ideal code | ff, 105 C, 1.32 V | ff, 105 C, 1.08 V |
 |---|---|---|---|
@@ -275,8 +277,8 @@ make demo
 ```
 
 Run the tests as CI does (own tests, then `signoff run` on every configuration
-in `signoff/`, then the open items). The run of commit a05edca took 72 minutes (4314 s)
-on 8 cores:
+in `signoff/`, then the open items). The run of commit cb6229a took 78 minutes (4681 s)
+on 8 cores, with four conversions by hand running beside it at low priority:
 
 ```
 bash .ci/run
