@@ -254,15 +254,15 @@ bench, row or test covers it now.
      - Each group's driver is sized to its load: top-plate pairs, the preamp
        reset and the latch clock keep a22oi_1 and an inverter, bottom-plate
        pairs buffer through inv_2 and inv_4, resets and CON through two inv_2,
-       and AZ through inv_4 and inv_8. The adc benches print the worst time by
-       which each top-plate group is open before the group after it starts to
-       open (gate nets at half the supply), held at 0 ns or more by the
-       project's row ``open_order``.
-     - ``open_order`` at every corner. The ``adc`` bench of CI gave 0.103 ns at
-       tt and 0.184 ns at ss (drawn OTA and array), and ``adc_ramp`` 0.093,
-       0.163, 0.142 and 0.056 ns at tt, ss, ss_cold and ff (schematics). The
-       margin is thin because the early and late phases are one
-       ``dlygate4sd1`` and one ``buf_4`` apart.
+       AZ through inv_4 and inv_16, and SCM through two inv_1. The adc benches
+       print the worst time by which each top-plate group is open before the
+       group after it starts to open (gate nets at half the supply), held at
+       0 ns or more by the project's row ``open_order``.
+     - ``open_order`` at every corner. The ``adc`` bench of the CI run of
+       commit cb6229a gave 0.046, 0.115, 0.106 and 0.021 ns at tt, ss,
+       ss_cold and ff (schematic with extracted OTA and array). The margin is
+       thin because the early and late phases are one ``dlygate4sd1`` and one
+       ``buf_4`` apart.
    * - 23
      - Groups enabled in both halves (AZ, SCM, the resets in the hold and
        cycle 0) are driven by E1 phi1 + E2 phi2 and so opened for the

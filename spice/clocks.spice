@@ -86,8 +86,7 @@ XW2 GB VSS cparasitic c=20f
 
 * auto-zero: four bottom-plate gates and the comparator's two series switches a
 * side, 156 um of NMOS gate on G and 252 um of PMOS gate on GB. GB rises last,
-* so it takes inv_16; an inv_8 on G instead of inv_4 slowed the a221oi's edge
-* more than it gained.
+* so it takes inv_16.
 .subckt drv_az VDD VSS E1 P1 E2 P2 G GB
 Xboth H E1 E2 VDD VSS sg13g2_and2_1
 Xgate N E1 P1 E2 P2 H VDD VSS sg13g2_a221oi_1
