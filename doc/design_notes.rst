@@ -506,7 +506,11 @@ Auto-zero opened after SCM once the comparator's switches changed
    0.182, 0.180 and 0.061 ns before the comparator changed (``signoff sim``
    of ``adc`` at +0.0034 V, OTA and array extracted, one run each). The SCM
    change alone gave -0.006 ns at ff, and inv_8 on AZ's G with inv_16 on
-   AZB 0.006 ns. The codes did not move (515, 515, 514, 515), and
+   AZB 0.006 ns. inv_16 on AZB with SCM left on inv_2 was not measured: at
+   ff its deck stopped in the supply ramp (55 ns, time step too small, cause
+   unrecorded), the start-up stop described under Whole converter, which the
+   chosen sizes did not meet in any run here or in CI. The codes did not
+   move (515, 515, 514, 515), and
    ``ota_settle`` at ss (109.3 ns) and ``cmp_history`` at ff_hot (no wrong
    decision, 1.28 mV) read as before. ``make hot`` on commit cb6229a gave
    the codes of commit 23ba480 at ff, 105 C, with margins of 0.025 ns at
